@@ -1,0 +1,15 @@
+"""Writes the code files in this folder (generated, do not edit by hand)."""
+from pathlib import Path
+
+import numpy as np
+
+here = Path(__file__).parent
+angle = 2 * np.pi * 0.49 * np.arange(16)
+codes = np.round(511.5 + 480 * np.cos(angle + 0.4)).astype(int)
+lines = [f" {index:.6e}\t{code:.6e}" for index, code in enumerate(codes)]
+
+(here / "sine16.txt").write_text("\n".join(lines) + "\n")
+(here / "sine16_truncated.txt").write_text("\n".join(lines[:11]) + "\n")
+garbled = list(lines)
+garbled[7] = " 7.000000e+00\t5.1#0000e+02"
+(here / "sine16_garbled.txt").write_text("\n".join(garbled) + "\n")
