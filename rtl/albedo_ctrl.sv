@@ -274,7 +274,7 @@ module albedo_ctrl (
   // free of glitches.
   phase_t want_high, want_low, rise_q, fall_q, ctl;
 
-  assign want_high = controls(mode_next, count_next, sar_next, trim_next, trim_next, fresh_next, 1'b0);
+  assign want_high = controls(mode_next, count_next, sar_next, trim_next, trim_next, fresh, 1'b0);
   assign want_low  = controls(mode, count, sar, trim_reg, trim_reg, fresh, 1'b1);
 
   // same as the wait state: plates at ground except b5, resets on, trim trial 10000

@@ -1,7 +1,11 @@
 module albedo_ctrl_cosim (
     input  wire [14:0] in_bits,
-    output wire [46:0] out_bits
+    output wire [29:0] control_bits,
+    output wire [16:0] result_bits
 );
+
+  // The ngspice Verilator shim tests port bits with a 32-bit shift, so no
+  // port may be wider than 31 bits: the outputs are split in two.
 
   albedo_ctrl ctrl (
       .clk      (in_bits[0]),
@@ -10,20 +14,20 @@ module albedo_ctrl_cosim (
       .test_dac (in_bits[3]),
       .test_code(in_bits[13:4]),
       .dcmp     (in_bits[14]),
-      .trk      (out_bits[0]),
-      .bst      (out_bits[1]),
-      .rtop     (out_bits[2]),
-      .rlsb     (out_bits[3]),
-      .oos      (out_bits[4]),
-      .clk_cmp  (out_bits[5]),
-      .pg       (out_bits[11:6]),
-      .ng       (out_bits[17:12]),
-      .lb       (out_bits[23:18]),
-      .tg       (out_bits[29:24]),
-      .dout     (out_bits[39:30]),
-      .eoc      (out_bits[40]),
-      .ready    (out_bits[41]),
-      .trim     (out_bits[46:42])
+      .trk      (control_bits[0]),
+      .bst      (control_bits[1]),
+      .rtop     (control_bits[2]),
+      .rlsb     (control_bits[3]),
+      .oos      (control_bits[4]),
+      .clk_cmp  (control_bits[5]),
+      .pg       (control_bits[11:6]),
+      .ng       (control_bits[17:12]),
+      .lb       (control_bits[23:18]),
+      .tg       (control_bits[29:24]),
+      .dout     (result_bits[9:0]),
+      .eoc      (result_bits[10]),
+      .ready    (result_bits[11]),
+      .trim     (result_bits[16:12])
   );
 
 endmodule

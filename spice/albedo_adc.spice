@@ -1,4 +1,4 @@
-* the controller is co-simulated: its vectors are listed msb first, as d_cosim expects
+* d_cosim takes each port's bits msb first, and the ports in declaration order
 
 .subckt albedo_adc vin vref vcm clk rst_n start test_dac
 + test_code9 test_code8 test_code7 test_code6 test_code5 test_code4 test_code3 test_code2 test_code1 test_code0
@@ -17,7 +17,8 @@ ain [clk rst_n start test_dac test_code0 test_code1 test_code2 test_code3 test_c
 .model albedo_in adc_bridge(in_low={0.35*vccd} in_high={0.65*vccd} rise_delay=10p fall_delay=10p)
 
 actrl [d_dcmp d_test_code9 d_test_code8 d_test_code7 d_test_code6 d_test_code5 d_test_code4 d_test_code3 d_test_code2 d_test_code1 d_test_code0 d_test_dac d_start d_rst_n d_clk]
-+ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ready d_eoc d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_tg4 d_tg3 d_tg2 d_tg1 d_tg0 d_tgh d_lb4 d_lb3 d_lb2 d_lb1 d_lb0 d_lbt d_ng9 d_ng8 d_ng7 d_ng6 d_ng5 d_ngd d_pg9 d_pg8 d_pg7 d_pg6 d_pg5 d_pgd d_clk_cmp d_oos d_rlsb d_rtop d_bst d_trk]
++ [d_tg4 d_tg3 d_tg2 d_tg1 d_tg0 d_tgh d_lb4 d_lb3 d_lb2 d_lb1 d_lb0 d_lbt d_ng9 d_ng8 d_ng7 d_ng6 d_ng5 d_ngd d_pg9 d_pg8 d_pg7 d_pg6 d_pg5 d_pgd d_clk_cmp d_oos d_rlsb d_rtop d_bst d_trk
++ d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ready d_eoc d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
 + null albedo_ctrl_model
 .model albedo_ctrl_model d_cosim simulation="$ROOT/build/cosim/albedo_ctrl_cosim.so"
 

@@ -1,0 +1,65 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VLNGGEN := $(shell dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen
+
+CELLS := albedo_sampler albedo_cdac albedo_drv albedo_bias albedo_preamp albedo_latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/albedo_ctrl_cosim.so
+RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
+
+.PHONY: all deps tools netlist cosim lint unit test signoff bench clean
+
+all: netlist cosim
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# tools that the project uses from the machine
+tools:
+	@for tool in ngspice xschem verilator iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$(XSCHEMRC)" || { echo "missing PDK xschemrc under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@test -f "$(VLNGGEN)" || { echo "missing ngspice vlnggen script"; exit 1; }
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | tools
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q "^.subckt $* " $@ || { echo "netlist of $* has no subcircuit"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+# vlnggen names the library after the .v source and builds in the current folder
+$(COSIM): $(RTL) | tools
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b $(VLNGGEN) -- --top-module albedo_ctrl_cosim -Wall \
+	  ../../rtl/albedo_ctrl.sv ../../rtl/albedo_ctrl_cosim.v > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "no cosim library"; exit 1; }
+	@# the netlist lists the ports in this order
+	@grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/albedo_ctrl_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ' \
+	  | grep -qx 'control_bits result_bits ' || { echo "cosim output ports out of order"; rm -f $@; exit 1; }
+
+lint: | tools
+	verilator --lint-only -Wall --top-module albedo_ctrl rtl/albedo_ctrl.sv
+	iverilog -g2012 -o /dev/null rtl/albedo_ctrl.sv
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+# the tests: unit tests, then the whole sign-off
+test: deps all lint unit signoff
+
+signoff: all
+	signoff run signoff/albedo.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# main bench: the whole converter on the DC set at the typical corner
+bench: deps all
+	signoff sim signoff/albedo.toml dc --corner tt
+
+clean:
+	rm -rf build
