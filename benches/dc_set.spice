@@ -1,0 +1,124 @@
+* dc set: calibration after a supply ramp, then 0.1, 1.4, 0.1, 0.55, 0.95 V,
+* each changed two clocks after the previous sampling instant
+.param tramp=1u trst={tramp+0.3*tclk}
+.param tsample={(tramp/tclk+51)*tclk}
+.csparam vccd={vccd}
+.csparam vref={vref}
+.csparam tclk={tclk}
+.csparam tsample={tsample}
+.include ../build/xschem/albedo_sampler.spice
+.include ../build/xschem/albedo_cdac.spice
+.include ../build/xschem/albedo_drv.spice
+.include ../build/xschem/albedo_bias.spice
+.include ../build/xschem/albedo_preamp.spice
+.include ../build/xschem/albedo_latch.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/albedo_cmp.spice
+.include ../spice/albedo_afe.spice
+.include ../spice/albedo_adc.spice
+.include albedo_frame.spice
+
+vstart start 0 {vccd}
+vtest test_dac 0 0
+vcode9 test_code9 0 0
+vcode8 test_code8 0 0
+vcode7 test_code7 0 0
+vcode6 test_code6 0 0
+vcode5 test_code5 0 0
+vcode4 test_code4 0 0
+vcode3 test_code3 0 0
+vcode2 test_code2 0 0
+vcode1 test_code1 0 0
+vcode0 test_code0 0 0
+
+.param tstep={2*tclk}
+.param tconv={16*tclk}
+vin vin_src 0 pwl(0 0.1
++ {tsample+tstep} 0.1 {tsample+tstep+1n} 1.4
++ {tsample+tconv+tstep} 1.4 {tsample+tconv+tstep+1n} 0.1
++ {tsample+2*tconv+tstep} 0.1 {tsample+2*tconv+tstep+1n} 0.55
++ {tsample+3*tconv+tstep} 0.55 {tsample+3*tconv+tstep+1n} 0.95)
+
+.control
+set num_threads=1
+compose inputs values 0.1 1.4 0.1 0.55 0.95
+let nconv = length(inputs)
+let tstop = tsample + (nconv - 1)*16*tclk + 13*tclk
+
+save v(eoc) v(ready) v(rst_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vdda) i(vrefsrc) i(vcmsrc) v(vref_src) v(vcm_src) v(vdda)
+save v(xadc.xafe.top) v(xadc.xafe.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
+tran 0.2n $&tstop
+
+* codes against the ideal transfer, whose code k spans k to k+1 LSB
+let threshold = vccd/2
+source $ROOT/benches/read_codes.ngs
+let lsb = vref/1024
+let errors = codes + 0.5 - inputs/lsb
+let worst_err_lsb = vecmax(abs(errors))
+let index = 0
+dowhile index < nconv
+  let number = index + 1
+  let code = codes[index]
+  let err = errors[index]
+  echo "code_$&number = $&code"
+  echo "err_lsb_$&number = $&err"
+  let index = index + 1
+end
+print worst_err_lsb
+
+* calibration
+meas tran t_release when v(rst_n)=$&threshold rise=1
+meas tran t_ready when v(ready)=$&threshold rise=1 td=$&t_release
+let cal_time_us = (t_ready - t_release)*1e6
+print cal_time_us
+meas tran trim_bit4 find v(trim4) at=$&tstop
+meas tran trim_bit3 find v(trim3) at=$&tstop
+meas tran trim_bit2 find v(trim2) at=$&tstop
+meas tran trim_bit1 find v(trim1) at=$&tstop
+meas tran trim_bit0 find v(trim0) at=$&tstop
+let trim_code = 16*(trim_bit4 gt threshold) + 8*(trim_bit3 gt threshold) + 4*(trim_bit2 gt threshold) + 2*(trim_bit1 gt threshold) + (trim_bit0 gt threshold)
+print trim_code
+
+* analog power over whole conversions: vdda, vref and vcm
+let power_start = tsample - 4*tclk
+let power_stop = power_start + nconv*16*tclk
+let p_vdda = -v(vdda)*i(vdda)
+let p_vref = -v(vref_src)*i(vrefsrc)
+let p_vcm = -v(vcm_src)*i(vcmsrc)
+meas tran avg_vdda avg p_vdda from=$&power_start to=$&power_stop
+meas tran avg_vref avg p_vref from=$&power_start to=$&power_stop
+meas tran avg_vcm avg p_vcm from=$&power_start to=$&power_stop
+let power_uw = (abs(avg_vdda) + abs(avg_vref) + abs(avg_vcm))*1e6
+let vdda_uw = avg_vdda*1e6
+let vref_uw = avg_vref*1e6
+let vcm_uw = avg_vcm*1e6
+print power_uw vdda_uw vref_uw vcm_uw
+
+* node ranges while converting
+meas tran top_min_v min v(xadc.xafe.top) from=$&power_start to=$&power_stop
+meas tran top_max_v max v(xadc.xafe.top) from=$&power_start to=$&power_stop
+meas tran lsbtop_min_v min v(xadc.xafe.lsbtop) from=$&power_start to=$&power_stop
+meas tran lsbtop_max_v max v(xadc.xafe.lsbtop) from=$&power_start to=$&power_stop
+
+* phase order of the second conversion at the block pins
+let second = tsample + 16*tclk - 2*tclk
+meas tran t_sample when v(xadc.rtop)=$&threshold fall=1 td=$&second
+meas tran t_store when v(xadc.oos)=$&threshold fall=1 td=$&second
+meas tran t_open when v(xadc.trk)=$&threshold fall=1 td=$&second
+meas tran t_engage when v(xadc.ngd)=$&threshold rise=1 td=$&second
+meas tran t_float when v(xadc.ngd)=$&threshold fall=1 td=$&t_engage
+meas tran t_track when v(xadc.trk)=$&threshold rise=1 td=$&t_float
+let gap_sample_open_ns = (t_open - t_sample)*1e9
+let gap_open_engage_ns = (t_engage - t_open)*1e9
+let gap_float_track_ns = (t_track - t_float)*1e9
+let store_after_sample_ns = (t_store - t_sample)*1e9
+let phase_gap_min_ns = min(gap_sample_open_ns, min(gap_open_engage_ns, gap_float_track_ns))
+print gap_sample_open_ns gap_open_engage_ns gap_float_track_ns store_after_sample_ns phase_gap_min_ns
+
+* in a calibration slot the resets open before storage ends
+meas tran t_cal_reset when v(xadc.rtop)=$&threshold fall=1 td=$&t_release
+meas tran t_cal_store when v(xadc.oos)=$&threshold fall=1 td=$&t_cal_reset
+let cal_store_after_reset_ns = (t_cal_store - t_cal_reset)*1e9
+print cal_store_after_reset_ns
+.endc
