@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VLNGGEN := $(shell dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen
 
@@ -11,8 +12,12 @@ RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
 
 all: netlist cosim
 
-deps:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@touch $@
 
 # tools that the project uses from the machine
 tools:
@@ -52,14 +57,15 @@ unit: deps
 # the tests: unit tests, then the whole sign-off
 test: deps all lint unit signoff
 
-signoff: all
-	signoff run signoff/albedo.toml
+# the sine bench's measurement runs on the project's Python
+signoff: deps all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/albedo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 # main bench: the whole converter on the DC set at the typical corner
 bench: deps all
-	signoff sim signoff/albedo.toml dc --corner tt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/albedo.toml dc --corner tt
 
 clean:
 	rm -rf build

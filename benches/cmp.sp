@@ -1,0 +1,136 @@
+albedo comparator decisions, power and bit-cycle residue
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/albedo_bias.spice
+.include ../build/xschem/albedo_preamp.spice
+.include ../build/xschem/albedo_latch.spice
+.include ../spice/albedo_cmp.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param tclk=62.5n lsb={1.5/1024}
+
+* supplies and vcm, the kit buffers on their own vccd
+vsupply vdda 0 {vdd}
+vdigital vccd 0 {vccd}
+vcm vcm_source 0 0.75
+rcm vcm_source inn 50
+
+* top node over two conversions of 16 clocks
+* the first holds +-0.5 lsb after steps of 100 and 512 lsb, and the second
+* steps from +100 to +1 lsb at 21.5 t with the latch clock stopped.
+vtop top_source 0 pwl(0 0.75
++ {4.5*tclk} 0.75 {4.5*tclk+1n} {0.75+0.5*lsb}
++ {5.5*tclk} {0.75+0.5*lsb} {5.5*tclk+1n} {0.75-0.5*lsb}
++ {6.5*tclk} {0.75-0.5*lsb} {6.5*tclk+1n} {0.75+100*lsb}
++ {7.5*tclk} {0.75+100*lsb} {7.5*tclk+1n} {0.75-0.5*lsb}
++ {8.5*tclk} {0.75-0.5*lsb} {8.5*tclk+1n} {0.75-100*lsb}
++ {9.5*tclk} {0.75-100*lsb} {9.5*tclk+1n} {0.75+0.5*lsb}
++ {10.5*tclk} {0.75+0.5*lsb} {10.5*tclk+1n} {0.75+512*lsb}
++ {11.5*tclk} {0.75+512*lsb} {11.5*tclk+1n} {0.75-0.5*lsb}
++ {12.5*tclk} {0.75-0.5*lsb} {12.5*tclk+1n} {0.75-512*lsb}
++ {13.5*tclk} {0.75-512*lsb} {13.5*tclk+1n} {0.75+0.5*lsb}
++ {14.5*tclk} {0.75+0.5*lsb} {14.5*tclk+1n} {0.75-0.5*lsb}
++ {15.5*tclk} {0.75-0.5*lsb} {15.5*tclk+1n} 0.75
++ {20.5*tclk} 0.75 {20.5*tclk+1n} {0.75+100*lsb}
++ {21.5*tclk} {0.75+100*lsb} {21.5*tclk+1n} {0.75+lsb})
+vsearch search_step 0 pwl(0 0 {4.5*tclk} 0 {4.5*tclk+1n} 1)
+vtrial trial 0 0
+btrial top_node top_source v = v(trial)*v(search_step)
+rtop top_node inp 50
+ctop inp 0 6.7p
+
+* oos and the latch clock through kit buffers
+voos oos_source 0 pwl(0 {vccd} {3.5*tclk} {vccd} {3.5*tclk+1n} 0
++ {15.5*tclk} 0 {15.5*tclk+1n} {vccd} {19.5*tclk} {vccd} {19.5*tclk+1n} 0)
+vclk1 clk_first 0 pulse(0 {vccd} {5*tclk} 1n 1n {0.5*tclk-1n} {tclk} 10)
+vclk2 clk_source clk_first pulse(0 {vccd} {21*tclk} 1n 1n {0.5*tclk-1n} {tclk} 1)
+xoos oos_source 0 0 vccd vccd oos sky130_fd_sc_hd__buf_2
+xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
+
+xcmp inp inn oos clk dcmp vdda 0 albedo_cmp
+cload dcmp 0 5f
+
+.control
+set num_threads=1
+save dcmp clk vdda xcmp.latp xcmp.latn vsupply#branch
+tran 0.05n 2000n
+let t = 62.5n
+let vdd_now = v(vdda)[0]
+
+* power over the first conversion
+meas tran supply_current avg i(vsupply) from=0 to=1000n
+let power_uw = -1e6*supply_current*vdd_now
+
+* decisions, read just before the next rising edge
+let expected = vector(11)
+compose expected values 1 0 1 0 0 1 1 0 0 1 1
+let passed = 0
+let index = 0
+while index < 11
+  let edge = 5 + index
+  if index eq 10
+    let edge = 21
+  end
+  let sample_time = (edge + 0.95)*t
+  meas tran level find v(dcmp) at=sample_time
+  let decision = level/vdd_now gt 0.5
+  if decision eq expected[index]
+    let passed = passed + 1
+  end
+  let index = index + 1
+end
+let failed = 11 - passed
+
+* residue: latch input against its final value after the +100 to +1 lsb step
+let latch_in = v(xcmp.latp) - v(xcmp.latn)
+meas tran latch_zero find latch_in at={20.45*62.5n}
+meas tran latch_final find latch_in at={31.9*62.5n}
+let threshold = 0.25*abs(latch_final - latch_zero)
+let residue_error = abs(latch_in - latch_final)
+meas tran residue_end when residue_error=threshold cross=last from={21.5*62.5n} to={31.9*62.5n}
+let residue_ns = 1e9*(residue_end - 21.5*t)
+let chain_gain = (latch_final - latch_zero)/(1.5/1024)
+
+* latch delay of a -0.5 lsb decision
+meas tran clock_edge when v(clk)=0.9 rise=2
+meas tran output_edge when v(dcmp)=0.9 fall=1 from={6*62.5n}
+let decide_ns = 1e9*(output_edge - clock_edge)
+
+set power = $&power_uw
+set passed_count = $&passed
+set failed_count = $&failed
+set residue = $&residue_ns
+set gain = $&chain_gain
+set decide = $&decide_ns
+destroy all
+
+* offset by binary search on the first decision, which sees +0.5 lsb plus
+* the trial value, so the offset is the threshold plus 0.5 lsb.
+save dcmp vdda
+let bound = 3*1.5/1024
+set low = -$&bound
+set high = $&bound
+let step = 0
+while step < 12
+  let trial_value = ($low + $high)/2
+  set trial = $&trial_value
+  alter vtrial dc = $trial
+  tran 0.1n 340n
+  let decision = v(dcmp)[length(v(dcmp)) - 1]/v(vdda)[length(v(vdda)) - 1]
+  if decision gt 0.5
+    set high = $trial
+  else
+    set low = $trial
+  end
+  destroy all
+  let step = step + 1
+end
+let offset_lsb = ($low + $high)/2/(1.5/1024) + 0.5
+
+echo "power_uw = $power"
+echo "offset_lsb = $&offset_lsb"
+echo "decisions_passed = $passed_count"
+echo "decisions_failed = $failed_count"
+echo "residue_ns = $residue"
+echo "chain_gain = $gain"
+echo "decide_ns = $decide"
+.endc
+.end

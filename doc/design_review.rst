@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan of the converter was reviewed before any circuit was drawn, and a
+second set of cases was raised against it later. Each finding is listed with
+its failing case, its severity, the fix taken and the run that covers it.
+"Not yet" marks a cover that comes with the model, the logic bench or the
+layout. Results of the runs are in the README, Results.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The weighing takes the comparator's residual offset one for one as
+       carry error, and a 0.15 LSB residual failed the 10-sample carry row in
+       about 40 % of seed sets.
+     - Residual offset after storage is budgeted at σ ≤ 0.05 LSB (A1·A2 ≥ 40,
+       latch pair W·L ≥ 4 µm², matched storage switches). In calibration the
+       resets open before storage ends.
+     - carry_step_mismatch row; offset bench over 10 samples (stretch row
+       offset_after_storage); dnl row not yet (model)
+   * - R2
+     - medium
+     - A binary trim search truncates, leaving up to a whole step of one sign.
+     - Half-step capacitor on lsbtop, grounded in conversion and test mode and
+       floating in the weighing, so the search rounds.
+       Cb = (32 Cu + 16 Ct + Cp)/31.
+     - carry bench prints trim_code and the error at each multiple of 32;
+       Cp sweep in the model not yet
+   * - R3
+     - high
+     - Released as the supply arrives at ss_cold, the first trim bit is
+       weighed before the bias has settled.
+     - 24 wait clocks after reset release; bias start-up target 1 µs.
+     - dc bench ramps the supplies from zero and releases rst_n as they
+       arrive (dc_codes, cal_time); startup bench (bias_startup)
+   * - R4
+     - medium
+     - A standard NMOS stage-1 pair at 0.75 V leaves its tail in triode at
+       ss_cold.
+     - Stage-1 pair is nfet_01v8_lvt, tail Vds ≥ Vdsat + 50 mV at ss_cold.
+     - noise bench prints tail_margin_mv at every corner
+   * - R5
+     - medium
+     - One track-and-hold frame per carry code makes the carry bench about
+       66 µs of whole-circuit transient.
+     - Test mode: one track at 512, then one code a clock; each step is read
+       as 32k-1, 32k, 32k-1 and averaged.
+     - carry bench; CPU times in the README
+   * - R6
+     - high
+     - A plain CMOS gate at 1.62 V and -40 °C has both devices off near
+       0.85 V.
+     - Gate-boosted transmission gates, one bootstrap circuit for the shared
+       NMOS gate.
+     - sampler bench (ron at 0, 0.75, 0.85, 0.95, 1.5 V, ron_delta_ohm) at
+       every corner; sndr not yet (model)
+   * - R7
+     - high
+     - A standard NMOS top reset is off at ss_cold and carries the whole
+       tracking current.
+     - Top reset is nfet_01v8_lvt, sized for 20 mV at 15 µA.
+     - sampler bench (top_offset_mv, settle_err_lsb); dc bench converts 0.1 V
+       right before 0.55 V at every corner
+   * - R8
+     - medium
+     - lsbtop reset to vcm rises above vdda in the weighing.
+     - lsbtop is reset to vss and carries NMOS devices only.
+     - dc and carry benches print the ranges of top and lsbtop
+   * - R9
+     - medium
+     - Drivers engaging with a cleared register drive top to -0.61 V at a
+       1.4 V input.
+     - The register holds 512 when the drivers engage, and each phase step is
+       at least 10 ns after the one before.
+     - dc bench (top_min_v, phase_order row)
+   * - R10
+     - medium
+     - DAC and preamplifiers settle in cascade in the same half clock.
+     - Latch input within 0.25 LSB by T/2 - 2 ns at ss_cold.
+     - dc bench prints the bit-cycle residue; dc2m stretch row; model time
+       constants not yet
+   * - R11
+     - high
+     - Storage ending with the TGs rather than the top switch refers the
+       decision to the input's slope and the TGs' charge.
+     - Storage ends on the top-switch edge, which is the sampling instant.
+     - dc bench (store_after_sample_ns is 0); logic bench not yet
+   * - R12
+     - medium
+     - A calibration slot with the conversion's edge convention fires the
+       latch while resets, drivers and trim move.
+     - The slot is fixed edge by edge, and nothing moves while the latch
+       clock is high.
+     - carry bench; logic bench assertion not yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - Tracking was budgeted for a 0.45 V step, but a near-Nyquist sine moves
+       the input by up to 1.42 V between samples. At ss_cold the top switch
+       saturates and the plates are still moving when storage ends.
+     - The tracking budget is a 1.5 V step in both directions at every
+       corner, top switch and offset storage included. The dc set is
+       ordered 0.1, 1.4, 0.1, 0.55, 0.95 V and each conversion is the first
+       after its change.
+     - tracking_full_step row (sampler bench); dc_codes row
+   * - S2
+     - medium
+     - The example calibration slot opens the top switch and ends storage on
+       one edge, so the switch charge is not stored and enters the trim as
+       carry error (about 0.3 LSB).
+     - In calibration the top and lsbtop resets open half a clock before
+       storage ends. Conversions keep the shared edge.
+     - calibration_reset_before_storage row (dc bench); the reset charge in
+       the model's weighing offset not yet
+   * - S3
+     - high
+     - A boosted gate at vin + vccd while a plate is still at 0 V puts up to
+       3.5 V across 1.8 V oxide at every track start.
+     - Tracking starts with the NMOS gates at vccd and the PMOS on, and the
+       boost follows half a clock later, once the plates are near vin.
+     - dc bench prints the peak gate-source and gate-drain voltage of the
+       sampler devices (stress_vgs_max_v, stress_vgd_max_v)
