@@ -2,7 +2,7 @@
 xbias vbn vcmi vdda vss albedo_bias
 xpre1 inp inn oos vbn vcmi midp midn vdda vss albedo_preamp
 xpre2 midp midn oos vbn vcmi latp latn vdda vss albedo_preamp
-xlatch latp latn clk_cmp dcmp vdda vss albedo_latch
+xlatch latp latn clk_cmp vbn dcmp vdda vss albedo_latch
 
 * estimated wire loads
 cw1 midp vss 5f ; short route between the preamps

@@ -8,6 +8,7 @@ E {}
 C {devices/ipin.sym} -500 -60 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -500 -30 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -500 0 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -500 15 0 0 {name=p7 lab=vbn}
 C {devices/opin.sym} -500 30 0 0 {name=p4 lab=dcmp}
 C {devices/iopin.sym} -500 60 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -500 90 0 0 {name=p6 lab=vss}
@@ -41,7 +42,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 470 0 1 {name=l11 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l12 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l12 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {24 um2 so the latch offset stays near 2 mv} 90 490 0 0 0.2 0.2 {}
@@ -58,7 +59,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 470 0 1 {name=l15 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 380 500 0 0 {name=l16 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l16 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {matches m2} 490 490 0 0 0.2 0.2 {}
@@ -504,3 +505,71 @@ C {devices/lab_pin.sym} 1980 1000 0 0 {name=l120 sig_type=std_logic lab=opi}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {matches m25} 2090 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M30
+L=0.5
+W=2
+nf=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l200 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l201 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l202 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {follower isolates the stored input from latch kickback, which otherwise left 100 mv on the storage caps} 2490 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=M31
+L=0.5
+W=2
+nf=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l210 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l211 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l212 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l213 sig_type=std_logic lab=vss}
+T {matches m30} 2890 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M32
+L=1
+W=3
+nf=1
+ad=0.87 as=0.87
+pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 220 0 1 {name=l220 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l221 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2420 280 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 250 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {about 3 ua from the tail mirror, 1/10 of a preamp tail} 2490 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=M33
+L=1
+W=3
+nf=1
+ad=0.87 as=0.87
+pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 220 0 1 {name=l230 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 2780 250 0 0 {name=l231 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2820 280 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 250 0 1 {name=l233 sig_type=std_logic lab=vss}
+T {matches m32} 2890 240 0 0 0.2 0.2 {}
