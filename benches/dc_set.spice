@@ -47,8 +47,9 @@ let tstop = tsample + (nconv - 1)*16*tclk + 13*tclk
 
 save v(eoc) v(ready) v(rst_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vdda) i(vrefsrc) i(vcmsrc) v(vref_src) v(vcm_src) v(vdda)
-save v(vin) v(xadc.xafe.xsampler.ng) v(xadc.xafe.xsampler.trkb)
+save v(vin) v(vcm) v(xadc.xafe.xsampler.ng) v(xadc.xafe.xsampler.trkb)
 save v(xadc.xafe.b9) v(xadc.xafe.b8) v(xadc.xafe.b7) v(xadc.xafe.b6) v(xadc.xafe.b5) v(xadc.xafe.bd)
+save v(xadc.xafe.xcmp.latp) v(xadc.xafe.xcmp.latn)
 save v(xadc.xafe.top) v(xadc.xafe.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
 tran 0.2n $&tstop
 
@@ -123,6 +124,38 @@ meas tran t_cal_reset when v(xadc.rtop)=$&threshold fall=1 td=$&t_release
 meas tran t_cal_store when v(xadc.oos)=$&threshold fall=1 td=$&t_cal_reset
 let cal_store_after_reset_ns = (t_cal_store - t_cal_reset)*1e9
 print cal_store_after_reset_ns
+
+* bit-cycle residue of the second conversion: the latch input half a clock
+* less 2 ns after each DAC update, against its value just before the next
+* update, referred to the input by the chain gain seen in the same cycle;
+* only cycles that end within 8 lsb of the threshold are linear enough
+let residue_lsb = 0
+let cycles = 0
+let bit = 0
+dowhile bit < 10
+  let update = t_sample + (1 + bit)*tclk
+  let early = update + tclk/2 - 2n
+  let late = update + tclk - 1n
+  meas tran lat_early find v(xadc.xafe.xcmp.latp) at=$&early > /dev/null
+  meas tran latn_early find v(xadc.xafe.xcmp.latn) at=$&early > /dev/null
+  meas tran lat_late find v(xadc.xafe.xcmp.latp) at=$&late > /dev/null
+  meas tran latn_late find v(xadc.xafe.xcmp.latn) at=$&late > /dev/null
+  meas tran top_late find v(xadc.xafe.top) at=$&late > /dev/null
+  meas tran vcm_late find v(vcm) at=$&late > /dev/null
+  let settled = lat_late - latn_late
+  let input_lsb = (top_late - vcm_late)/lsb
+  if abs(input_lsb) lt 8
+    if abs(input_lsb) gt 0.5
+      let error = abs((lat_early - latn_early) - settled)/abs(settled)*abs(input_lsb)
+      let residue_lsb = (error gt residue_lsb)*error + (error le residue_lsb)*residue_lsb
+      let cycles = cycles + 1
+    end
+  end
+  let bit = bit + 1
+end
+let bitcycle_residue_lsb = residue_lsb
+let residue_cycles = cycles
+print bitcycle_residue_lsb residue_cycles
 
 * peak stress on the input switches after reset release: gate against the
 * input side and against each plate, for the boosted nmos and the pmos gates

@@ -31,11 +31,11 @@ C {devices/lab_pin.sym} 220 750 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {weak tail, slow integration so the regenerative pairs add little offset} 290 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M2
 L=1
-W=24
+W=12
 nf=1
-ad=6.96 as=6.96
-pd=48.58 ps=48.58
-nrd=0.0121 nrs=0.0121
+ad=3.48 as=3.48
+pd=24.58 ps=24.58
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
@@ -45,14 +45,14 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l11 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l12 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {24 um2 so the latch offset stays near 2 mv} 90 490 0 0 0.2 0.2 {}
+T {12 um2, about 3.4 mv of offset, light enough for the followers to slew} 90 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=M3
 L=1
-W=24
+W=12
 nf=1
-ad=6.96 as=6.96
-pd=48.58 ps=48.58
-nrd=0.0121 nrs=0.0121
+ad=3.48 as=3.48
+pd=24.58 ps=24.58
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
@@ -506,12 +506,12 @@ C {devices/lab_pin.sym} 2020 1030 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {matches m25} 2090 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M30
-L=0.5
-W=2
+L=1
+W=4
 nf=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
@@ -521,14 +521,14 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l200 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l201 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l202 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {follower isolates the stored input from latch kickback, which otherwise left 100 mv on the storage caps} 2490 -10 0 0 0.2 0.2 {}
+T {follower isolates the stored input from latch kickback, which otherwise left 100 mv on the storage caps; 4 um2 for matching} 2490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=M31
-L=0.5
-W=2
+L=1
+W=4
 nf=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
@@ -541,11 +541,11 @@ C {devices/lab_pin.sym} 2820 0 0 1 {name=l213 sig_type=std_logic lab=vss}
 T {matches m30} 2890 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M32
 L=1
-W=3
+W=10
 nf=1
-ad=0.87 as=0.87
-pd=6.58 ps=6.58
-nrd=0.0967 nrs=0.0967
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -555,14 +555,14 @@ C {devices/lab_pin.sym} 2420 220 0 1 {name=l220 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l221 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2420 280 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 250 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {about 3 ua from the tail mirror, 1/10 of a preamp tail} 2490 240 0 0 0.2 0.2 {}
+T {about 10 ua from the tail mirror, so the latch input slews 80 mv/ns} 2490 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=M33
 L=1
-W=3
+W=10
 nf=1
-ad=0.87 as=0.87
-pd=6.58 ps=6.58
-nrd=0.0967 nrs=0.0967
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8

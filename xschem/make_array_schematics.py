@@ -51,9 +51,10 @@ WB = round((math.sqrt(CB / CA / 1e3) - DW) / 0.005) * 0.005
 CB_DRAWN = cmim(WB)
 bp_b = bottom_plate(WB)
 
-# driver unit widths (um), L = 0.15
-WP_UNIT = float(__import__("os").environ.get("WP", "2.0"))
-WN_UNIT = float(__import__("os").environ.get("WN", "1.0"))
+# driver unit widths (um), L = 0.15 except the msb pull-downs
+MSB_NMOS_L = 0.35
+WP_UNIT = 2.0
+WN_UNIT = 1.0
 WS_UNIT = 0.5
 
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
@@ -96,9 +97,9 @@ class Sheet:
             handle.write("\n".join(self.lines) + "\n")
 
 
-def mos(kind, name, w, nf):
+def mos(kind, name, w, nf, length=0.15):
     model = "pfet_01v8" if kind == "p" else "nfet_01v8"
-    return (f"name={name} W={w:g} L=0.15 nf={nf} mult=1 model={model} spiceprefix=X\n"
+    return (f"name={name} W={w:g} L={length:g} nf={nf} mult=1 model={model} spiceprefix=X\n"
             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
@@ -183,8 +184,9 @@ def drv():
         sheet.device("sky130_fd_pr/pfet_01v8.sym", x, 0, mos("p", f"Mp{bit}", WP_UNIT * count, count), PMOS_PINS,
                      {"D": out, "G": "pg" + bit, "S": "vref", "B": "vref"},
                      f"{count} x {WP_UNIT:g} um, one rc per bit, settles in 6 ns at ss")
-        sheet.device("sky130_fd_pr/nfet_01v8.sym", x, 200, mos("n", f"Mn{bit}", WN_UNIT * count, count), NMOS_PINS,
-                     {"D": out, "G": "ng" + bit, "S": "vss", "B": "vss"}, f"{count} x {WN_UNIT:g} um, same rc as the pmos")
+        sheet.device("sky130_fd_pr/nfet_01v8.sym", x, 200, mos("n", f"Mn{bit}", WN_UNIT * count, count, MSB_NMOS_L), NMOS_PINS,
+                     {"D": out, "G": "ng" + bit, "S": "vss", "B": "vss"},
+                     f"{count} x {WN_UNIT:g} um, {MSB_NMOS_L:g} long so plates fall no faster than b9 rises, to keep top above ground at engagement")
         x += 300
 
     sheet.text(-200, 420, "lsb and termination inverters")
