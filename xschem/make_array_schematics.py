@@ -52,7 +52,7 @@ CB_DRAWN = cmim(WB)
 bp_b = bottom_plate(WB)
 
 # driver unit widths (um), L = 0.15 except the msb pull-downs
-MSB_NMOS_L = 0.35
+MSB_NMOS_L = 0.5
 WP_UNIT = 2.0
 WN_UNIT = 1.0
 WS_UNIT = 0.5
