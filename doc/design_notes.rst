@@ -37,6 +37,35 @@ reset switch. After the fix both storage differences read below 0.01 mV at
 the sampling instant and the two 0.1 V conversions agree (dc bench, tt,
 schematic).
 
+Latch kickback stored on the latch-input capacitors
+---------------------------------------------------
+
+With the storage reset fixed, the dc run at tt still converted 0.1 V to 70
+(worst error 2.2 LSB). The latch input, which is the far side of the second
+stage's storage capacitors, drifted by about 110 mV away from the second
+stage's output during the first, strongly overdriven bit cycles, and kept
+that error through the last bits (1.4 LSB at the input). Its sign followed
+the majority of the decisions. A latch pair a quarter of the size left a
+third of the error, and precharging the latch tail made it worse, so the
+charge comes from the StrongARM input pair itself. Source followers (lvt,
+4/1 µm, 10 µA from the tail mirror) now drive the latch pair, and the
+storage node sees only their gates. The drift fell below 2 mV and the dc
+set converted within 1.04 LSB at tt (dc bench, schematic). The latch pair was
+reduced to 12/1 µm so that the followers slew fast enough: with 3 µA and the
+24/1 µm pair the comparator bench missed one ±0.5 LSB decision after a
+512 LSB step at ss_cold.
+
+Top plate below ground when the drivers engage
+----------------------------------------------
+
+At the first DAC code of a 1.4 V conversion the plates that fall to ground
+(b8 to b5 and the dummy) switched about four times faster than b9 rises to
+vref, and b9, still floating, followed top down. Top reached -0.30 V for
+about 0.5 ns (dc bench, tt), which turns the lvt top switch weakly on. The
+MSB pull-down devices now have 0.5 µm length, so the falling plates are no
+faster than the rising one. Top stays at or above 0.012 V, and the DAC
+settling at ss_cold moved from 5.65 to 6.05 ns (cdac bench).
+
 Bias stuck at the slow cold corner
 ----------------------------------
 
