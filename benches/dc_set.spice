@@ -47,7 +47,7 @@ let tstop = tsample + (nconv - 1)*16*tclk + 13*tclk
 
 save v(eoc) v(ready) v(rst_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vdda) i(vrefsrc) i(vcmsrc) v(vref_src) v(vcm_src) v(vdda)
-save v(vin) v(vcm) v(xadc.xafe.xsampler.ng) v(xadc.xafe.xsampler.trkb)
+save v(vin) v(vcm) v(xadc.xafe.xsampler.ng) v(xadc.xafe.xsampler.trkb) v(xadc.bst)
 save v(xadc.xafe.b9) v(xadc.xafe.b8) v(xadc.xafe.b7) v(xadc.xafe.b6) v(xadc.xafe.b5) v(xadc.xafe.bd)
 save v(xadc.xafe.xcmp.latp) v(xadc.xafe.xcmp.latn)
 save v(xadc.xafe.top) v(xadc.xafe.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
@@ -158,17 +158,26 @@ let residue_cycles = cycles
 print bitcycle_residue_lsb residue_cycles
 
 * peak stress on the input switches after reset release: gate against the
-* input side and against each plate, for the boosted nmos and the pmos gates
+* input side and against each plate, for the nmos gate and the pmos gates;
+* margins below vccd of the nmos gate while bst is high (the boost), and of
+* everything at any time
 let window = time ge t_release
+let boosted = window*(v(xadc.bst) gt threshold)
+let boost_max_v = vecmax(boosted*abs(v(xadc.xafe.xsampler.ng) - v(vin)))
 let vgs_n = vecmax(window*abs(v(xadc.xafe.xsampler.ng) - v(vin)))
 let vgs_p = vecmax(window*abs(v(xadc.xafe.xsampler.trkb) - v(vin)))
 let stress_vgs_max_v = (vgs_n gt vgs_p)*vgs_n + (vgs_n le vgs_p)*vgs_p
 let stress_vgd_max_v = 0
 foreach plate b9 b8 b7 b6 b5 bd
+  let vgd_b = vecmax(boosted*abs(v(xadc.xafe.xsampler.ng) - v(xadc.xafe.$plate)))
+  let boost_max_v = (vgd_b gt boost_max_v)*vgd_b + (vgd_b le boost_max_v)*boost_max_v
   let vgd_n = vecmax(window*abs(v(xadc.xafe.xsampler.ng) - v(xadc.xafe.$plate)))
   let vgd_p = vecmax(window*abs(v(xadc.xafe.xsampler.trkb) - v(xadc.xafe.$plate)))
   let stress_vgd_max_v = (vgd_n gt stress_vgd_max_v)*vgd_n + (vgd_n le stress_vgd_max_v)*stress_vgd_max_v
   let stress_vgd_max_v = (vgd_p gt stress_vgd_max_v)*vgd_p + (vgd_p le stress_vgd_max_v)*stress_vgd_max_v
 end
-print stress_vgs_max_v stress_vgd_max_v
+let boost_margin_v = vccd - boost_max_v
+let stress_max_v = (stress_vgs_max_v gt stress_vgd_max_v)*stress_vgs_max_v + (stress_vgs_max_v le stress_vgd_max_v)*stress_vgd_max_v
+let stress_margin_v = vccd - stress_max_v
+print stress_vgs_max_v stress_vgd_max_v boost_margin_v stress_margin_v
 .endc

@@ -3,15 +3,17 @@ albedo sampler testbench
 .include ../build/xschem/albedo_sampler.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vccd=1.8 vcm=0.75 vfull=1.5
+* vdd (vdda), vccd, vref and vcm come from the corner
+.param vfull={vref}
 .param period=62.5n ttrk={10*period} cu=210f cbridge=256f clsb={37*cu} ctop=50f
 .param itest=50u itop=15u
 .csparam period={period} ttrk={ttrk} cu={cu} cbridge={cbridge} ctop={ctop}
 .csparam vfull={vfull} itest={itest} itop={itop} supply={vccd}
 
-xs vin b9 b8 b7 b6 b5 bd top lsbtop vcm trk bst rtop rlsb vccd vss albedo_sampler
+xs vin b9 b8 b7 b6 b5 bd top lsbtop vcm trk bst rtop rlsb vdda vss albedo_sampler
 
 * supplies and inputs through 50 ohm
+vvdda vdda 0 {vdd}
 vvccd vccd 0 {vccd}
 vvss vss 0 0
 vvcm vcmsource 0 {vcm}
@@ -24,7 +26,7 @@ rvin vinsource vin 50
 
 * controller edges through kit buffers
 vtrk trkc 0 pulse(0 {vccd} {ttrk} 1n 1n {4*period-1n} {16*period})
-vbst bstc 0 pulse(0 {vccd} {ttrk+0.5*period} 1n 1n {3.5*period-1n} {16*period})
+vbst bstc 0 pulse(0 {vccd} {ttrk+1.5*period} 1n 1n {2.5*period-1n} {16*period})
 vres resc 0 pulse({vccd} 0 {ttrk+3.5*period} 1n 1n {12*period-1n} {16*period})
 xbtrk trkc vss vss vccd vccd trk sky130_fd_sc_hd__buf_2
 xbbst bstc vss vss vccd vccd bst sky130_fd_sc_hd__buf_2
@@ -52,7 +54,7 @@ itp vss top pulse(0 0 {ttrk+2*period} 1n 1n {10*period} {16*period})
 .control
 set num_threads=1
 option reltol=1e-5
-save vin vcm top lsbtop b9 b8 b7 b6 b5 bd trk bst rtop rlsb vccd vss
+save vin vcm top lsbtop b9 b8 b7 b6 b5 bd trk bst rtop rlsb vdda vss
 + xs.bstb xs.bsth xs.bsthx xs.bstl xs.bstlm xs.bstw xs.cb xs.ct xs.gcv xs.gg xs.gn xs.ng xs.trkb xs.trkl xs.trklm xs.trkn xs.trknx xs.trkw xs.z
 
 * both 1.5 V steps, plates left at the other extreme
@@ -79,8 +81,8 @@ let top_min_v = vecmin(v(top))
 
 * stress over a cycle at full scale, plates from 0 V
 * the lists pair each device gate with its source and its drain
-set gate = ( xs.ng xs.ng xs.ng xs.ng xs.ng xs.ng xs.ng xs.trkb xs.trkb xs.trkb xs.trkb xs.trkb xs.trkb xs.trkb rtop rtop rlsb rlsb trk trk trk trk xs.trklm xs.trklm xs.trklm trk xs.trkl xs.trkl trk xs.trkl xs.trkn xs.trkn xs.trkn bst bst bst bst xs.bstlm xs.bstlm xs.bstlm bst xs.bstl xs.bstl bst xs.bstl xs.bstb xs.bstb xs.bstb xs.ng xs.ng xs.bstb xs.bsth xs.bsth xs.gg xs.gg xs.trkl xs.trkl trk trk xs.trkl xs.trkl xs.ng vccd xs.gcv xs.gcv vccd vccd xs.z xs.z xs.bstw xs.bstw )
-set other = ( b9 vin b8 b7 b6 b5 bd b9 vin b8 b7 b6 b5 bd vcm top vss lsbtop vss xs.trkb vccd xs.trklm vss xs.trkl vccd xs.trkn vss xs.trkn xs.trknx xs.trknx vss xs.trkw vccd vss xs.bstb vccd xs.bstlm vss xs.bstl vccd xs.bsth vss xs.bsth xs.bsthx xs.bsthx vss xs.bstw vccd vccd xs.ct xs.cb vss xs.cb xs.ct xs.ng vccd xs.gg xs.gn xs.gg xs.cb xs.gn xs.cb xs.trkw vin xs.cb xs.bstw xs.gcv xs.ct xs.gcv xs.z xs.cb )
+set gate = ( xs.ng xs.ng xs.ng xs.ng xs.ng xs.ng xs.ng xs.trkb xs.trkb xs.trkb xs.trkb xs.trkb xs.trkb xs.trkb rtop rtop rlsb rlsb trk trk trk trk xs.trklm xs.trklm xs.trklm trk xs.trkl xs.trkl trk xs.trkl xs.trkn xs.trkn xs.trkn bst bst bst bst xs.bstlm xs.bstlm xs.bstlm bst xs.bstl xs.bstl bst xs.bstl xs.bstb xs.bstb xs.bstb xs.ng xs.ng xs.bstb xs.bsth xs.bsth xs.gg xs.gg xs.trkl xs.trkl trk trk xs.trkl xs.trkl xs.ng vdda xs.gcv xs.gcv vdda vdda xs.z xs.z xs.bstw xs.bstw )
+set other = ( b9 vin b8 b7 b6 b5 bd b9 vin b8 b7 b6 b5 bd vcm top vss lsbtop vss xs.trkb vdda xs.trklm vss xs.trkl vdda xs.trkn vss xs.trkn xs.trknx xs.trknx vss xs.trkw vdda vss xs.bstb vdda xs.bstlm vss xs.bstl vdda xs.bsth vss xs.bsth xs.bsthx xs.bsthx vss xs.bstw vdda vdda xs.ct xs.cb vss xs.cb xs.ct xs.ng vdda xs.gg xs.gn xs.gg xs.cb xs.gn xs.cb xs.trkw vin xs.cb xs.bstw xs.gcv xs.ct xs.gcv xs.z xs.cb )
 let window = (time ge period) and (time le ttrk + 6.5*period)
 let stress_max_v = 0
 let k = 0
@@ -104,20 +106,20 @@ set top_min_v = "$&top_min_v"
 * on-resistance at each input level, boosted tracking
 * the tracking phase moves to one clock from the start, to save time
 let start = period
-let ton = start + 2*period
+let ton = start + 2.5*period
 let twidth = 10*period
 let tperiod = 16*period
 let ttrack = 4*period - 1n
-let tboost = 3.5*period - 1n
+let tboost = 2.5*period - 1n
 let thold = 12*period - 1n
-let tbst = start + 0.5*period
+let tbst = start + 1.5*period
 let tres = start + 3.5*period
 alter vtrk pulse = [ 0 $&supply $&start 1n 1n $&ttrack $&tperiod ]
 alter vbst pulse = [ 0 $&supply $&tbst 1n 1n $&tboost $&tperiod ]
 alter vres pulse = [ $&supply 0 $&tres 1n 1n $&thold $&tperiod ]
 alter itb9 pulse = [ 0 $&itest $&ton 1n 1n $&twidth $&tperiod ]
 alter itp pulse = [ 0 $&itop $&ton 1n 1n $&twidth $&tperiod ]
-let time1 = start + 1.95*period
+let time1 = start + 2.45*period
 let time2 = start + 3.45*period
 set t1 = "$&time1"
 set t2 = "$&time2"

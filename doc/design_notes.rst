@@ -99,3 +99,43 @@ DAC trim switch fingers outside the model bins
 
 Trim switches of 6.72 µm in 16 fingers gave fingers just under 0.42 µm,
 outside the model's bins, and BSIM stopped. The fingers are 0.5 µm wide.
+
+Plates pulled below ground at a bit update
+------------------------------------------
+
+The stress figures of the dc bench (tt, schematic) showed 2.11 V between
+the gate of an off PMOS input switch (at vdda) and a plate, above vccd. It
+comes from the drivers, not the boost: in the second bit cycle of a 1.4 V
+conversion b9 falls and b8 rises on the same edge. b9 falls in about 0.5 ns
+and b8 rises in about 2 ns, so top first drops by 0.52 V, and the plates held
+at ground (b7 to the dummy), whose pull-downs have the same time constant as
+b9's, follow top down to -0.31 V for about 1 ns. The driver's own NMOS
+sees the same voltage from gate to drain. Two tries on the DAC and drivers
+alone (a code step 512 to 256 to 384 to 320 at tt, a deck outside the
+project):
+
+- series gate resistance on the b9, b8 and b7 drivers, 40 kohm for b9 and
+  scaled by weight: the undershoot fell to -0.12 V, and the MSB settling
+  grew from 4.9 to 7.1 ns;
+- pull-downs at 0.15 um length with the same resistance: worse, b8 reached
+  -0.59 V.
+
+Not fixed yet; the switch_stress row lists it. The boost itself stays below
+vccd (boost_stress row).
+
+Plates below ground at the start of tracking
+--------------------------------------------
+
+At ss_cold the dc bench (schematic) put 1.74 V between the shared NMOS gate
+and the dummy plate, above vccd (1.62 V), with the boost moved from half a
+clock to one and a half clocks after the start of tracking. The peak was not
+in the boost: 5.4 ns after tracking started, after the 1.4 V conversion
+(code 956), the plates left at vref fall toward the 0.1 V input and pull top
+down to 0.22 V, and the plates left at ground (b6 and the dummy) follow
+through their capacitors to -0.18 V before their switches, still at vccd
+and unboosted, catch them. The boost itself stays below vccd at every
+corner run (boost_stress row). The plates being pulled below ground, at the
+start of tracking and at bit updates, is one open item under the
+switch_stress row; holding every plate at one level before tracking starts
+is the next thing to try, with the top switch closed first so that top does
+not follow the plates down.

@@ -83,7 +83,8 @@ First review
        1.4 V input.
      - The register holds 512 when the drivers engage, and each phase step is
        at least 10 ns after the one before.
-     - dc bench (top_min_v, phase_order row)
+     - dc bench (top_min_v, phase_order row); top_min_v is +0.012 V at tt
+       but -0.10 V at ss_cold, open
    * - R10
      - medium
      - DAC and preamplifiers settle in cascade in the same half clock.
@@ -140,6 +141,8 @@ Second review
      - A boosted gate at vin + vccd while a plate is still at 0 V puts up to
        3.5 V across 1.8 V oxide at every track start.
      - Tracking starts with the NMOS gates at vccd and the PMOS on, and the
-       boost follows half a clock later, once the plates are near vin.
-     - dc bench prints the peak gate-source and gate-drain voltage of the
-       sampler devices (stress_vgs_max_v, stress_vgd_max_v)
+       boost follows one and a half clocks later, once the plates are near vin.
+     - boost_stress row (dc bench: the boosted gate against the input and
+       every plate stays below vccd); switch_stress row (every sampler
+       input switch), open: the drivers pull held plates below ground at a
+       bit update (design notes, Plates pulled below ground at a bit update)

@@ -220,7 +220,7 @@ module albedo_ctrl (
 
       Convert: begin
         c.trk = (h <= 5'd8);
-        c.bst = (h >= 5'd1 && h <= 5'd8);
+        c.bst = (h >= 5'd3 && h <= 5'd8);
         c.rtop = (h <= 5'd7) || (h == 5'd31);
         c.rlsb = c.rtop;
         c.oos = c.rtop;

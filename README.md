@@ -29,7 +29,49 @@ SystemVerilog.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/albedo.toml` of
+2026-12-24 on the schematics (xschem netlists with junction areas and
+estimated wire loads; no layout is drawn yet), with the controller
+co-simulated from its RTL. The corners are those of the specification: tt
+(1.8 V, 27 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C).
+Mismatch rows use 10 fixed-seed samples at tt. Rows on the real-number
+model, the controller's logic bench and its layout flow are not built yet
+and are listed in `signoff/pending`; the verdict of that run is SIGNOFF
+OPEN.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| carry_step (worst carry error after calibration) | ≤ 0.5 LSB | 0.130 | 0.054 | 0.048 | carry bench, schematic |
+| carry_step_mismatch (10 samples) | ≤ 0.5 LSB | worst 0.354 | | | carry bench, schematic |
+| trim code found | | 15 | 15 | 16 | carry bench, schematic |
+| dc_codes (0.1, 1.4, 0.1, 0.55, 0.95 V) | ≤ 2 LSB | 1.03 | 0.77 | 1.23 | dc bench, schematic |
+| cal_time | ≤ 4 µs | 2.858 | 2.858 | 2.858 | dc bench, schematic |
+| analog_power (vdda, vref, vcm) | ≤ 250 µW at tt | 186.6 | 141.7 | 258.3 (not bound) | dc bench, schematic |
+| sine_tt (16 conversions, 0.49 MHz) | ≤ 2 LSB | 0.514 | | | sine bench, schematic |
+| comparator_noise (estimate from .noise) | ≤ 0.3 LSB rms | 0.070 | 0.057 | 0.080 | noise bench, schematic |
+| stage-1 tail margin | | 118 mV | 87 mV | 135 mV | noise bench, schematic |
+| bias_startup | ≤ 2 µs | 1.017 | 1.031 | 1.010 | startup bench, schematic |
+| dc_codes_2msps (stretch) | ≤ 2 LSB | 1.03 | | | dc2m bench, schematic |
+| phase_order (own) | ≥ 10 ns | 31.2 | 31.2 | 31.2 | dc bench, schematic |
+| calibration_reset_before_storage (own) | ≥ 30 ns | 31.2 | 31.2 | 31.2 | dc bench, schematic |
+| tracking_full_step, 1.5 V step (own) | ≤ 0.1 LSB | 2.2e-7 | 2.0e-7 | 1.0e-6 | sampler bench, schematic |
+| sampler_ron_flatness (own) | ≤ 100 Ω | 7.9 | 10.6 | 10.5 | sampler bench, schematic |
+| boost_stress, margin below vccd (own) | ≥ 0 V | 0.055 | 0.049 | 0.066 | dc bench, schematic |
+| switch_stress, margin below vccd (own) | ≥ 0 V | -0.293 | -0.342 | -0.297 | dc bench, schematic; open |
+| offset_after_storage, 3σ of 10 samples (own, stretch) | ≤ 0.15 LSB | 0.182 | | | offset bench, schematic; missed |
+
+Other figures the same run printed: on-resistance of the input switches 55
+to 66 Ω from 0 to 1.5 V at every corner; top within 2.8, 8.1 and 2.2 mV of
+vcm at 15 µA (tt, ss_cold, ff_hot); bit-cycle residue at the latch input
+0.026, 0.043 and 0.025 LSB; top between 0.012 and 1.50 V while converting
+at tt, but down to -0.10 V at ss_cold for under a nanosecond when the
+drivers engage on a 1.4 V sample (listed in `signoff/pending`); lsbtop
+between -0.04 and 1.25 V in every run.
+
+CPU time: one whole-circuit dc run at tt (about 9 µs of transient with the
+co-simulated controller) takes 3.8 minutes of CPU time (`make bench`, 228 s), and the whole sign-off
+run took 73 minutes of CPU time (15.9 minutes on 8 cores). The whole CI run,
+from a clean clone, took CPU_CI.
 
 ## Ports
 
@@ -52,7 +94,7 @@ RESULTS_TABLE
 A conversion takes 16 clocks. The top plate is reset to vcm and the bottom
 plates track the input for four clocks. Tracking starts with the NMOS gates at
 vccd and the PMOS devices on, and the shared NMOS gate is boosted to
-vin + vccd half a clock later. The top switch opens on a rising edge together
+vin + vccd one and a half clocks later. The top switch opens on a rising edge together
 with the end of offset storage, which is the sampling instant. The
 transmission gates open half a clock later and the drivers engage half a clock
 after that with the code 512. Ten bit cycles follow, each with the DAC
@@ -70,6 +112,27 @@ the falling edge, and on the following rising edge the trial bit is kept if
 top is above vcm. The half-step capacitor floats during the search and is
 grounded otherwise, so the search rounds instead of truncating. ready rises
 46 clocks after reset release.
+
+### Waveforms at tt
+
+These were read from the dc bench at tt (schematic, before the boost was
+moved to one and a half clocks), with the preamplifier and latch nodes
+saved as well. In the first calibration slot the resets open and leave
+-1.05 mV on top; the first stage carries it to 8.7 mV at its output and
+storage ends 31 ns later, so the stored offset includes it. The storage
+switches then leave -3.0 mV at the latch input, about 0.03 LSB at the
+input. The weighing edge moves top by only 0.004 mV (trim code 16 is
+nearly balanced) and the latch input settles within 22 ns of the step;
+nothing moves while the latch clock is high. In the conversion of 1.4 V
+(code 956) top returns to vcm within 60 ns of the start of tracking, the
+top switch leaves -1.05 mV on top at the sampling instant (an offset of
+about 0.7 LSB, not stored, since storage ends on the same edge), the
+latch input saturates near ±0.88 V in the first bit cycles and recovers
+within a quarter clock, and the last residue on top is -0.49 mV. The
+latch decides in 3.4 ns from a saturated input, 10 ns from 127 mV and
+17 ns from 27 mV (0.35 LSB at the input): its regeneration time constant
+is about 4.3 ns, so an input below about 0.01 LSB does not resolve within
+the half clock (listed in `signoff/pending`).
 
 ## Tools
 
