@@ -71,7 +71,8 @@ between -0.04 and 1.25 V in every run.
 CPU time: one whole-circuit dc run at tt (about 9 µs of transient with the
 co-simulated controller) takes 3.8 minutes of CPU time (`make bench`, 228 s), and the whole sign-off
 run took 73 minutes of CPU time (15.9 minutes on 8 cores). The whole CI run,
-from a clean clone, took CPU_CI.
+from a clean clone with an empty HOME (`bash .ci/run`), took 75 minutes of CPU
+time (16.9 minutes on 8 cores) and ended SIGNOFF OPEN.
 
 ## Ports
 
