@@ -147,7 +147,7 @@ dowhile bit < 10
   if abs(input_lsb) lt 8
     if abs(input_lsb) gt 0.5
       let error = abs((lat_early - latn_early) - settled)/abs(settled)*abs(input_lsb)
-      let residue_lsb = (error gt residue_lsb)*error + (error le residue_lsb)*residue_lsb
+      let residue_lsb = max(error, residue_lsb)
       let cycles = cycles + 1
     end
   end
@@ -166,18 +166,18 @@ let boosted = window*(v(xadc.bst) gt threshold)
 let boost_max_v = vecmax(boosted*abs(v(xadc.xafe.xsampler.ng) - v(vin)))
 let vgs_n = vecmax(window*abs(v(xadc.xafe.xsampler.ng) - v(vin)))
 let vgs_p = vecmax(window*abs(v(xadc.xafe.xsampler.trkb) - v(vin)))
-let stress_vgs_max_v = (vgs_n gt vgs_p)*vgs_n + (vgs_n le vgs_p)*vgs_p
+let stress_vgs_max_v = max(vgs_n, vgs_p)
 let stress_vgd_max_v = 0
 foreach plate b9 b8 b7 b6 b5 bd
   let vgd_b = vecmax(boosted*abs(v(xadc.xafe.xsampler.ng) - v(xadc.xafe.$plate)))
-  let boost_max_v = (vgd_b gt boost_max_v)*vgd_b + (vgd_b le boost_max_v)*boost_max_v
+  let boost_max_v = max(vgd_b, boost_max_v)
   let vgd_n = vecmax(window*abs(v(xadc.xafe.xsampler.ng) - v(xadc.xafe.$plate)))
   let vgd_p = vecmax(window*abs(v(xadc.xafe.xsampler.trkb) - v(xadc.xafe.$plate)))
-  let stress_vgd_max_v = (vgd_n gt stress_vgd_max_v)*vgd_n + (vgd_n le stress_vgd_max_v)*stress_vgd_max_v
-  let stress_vgd_max_v = (vgd_p gt stress_vgd_max_v)*vgd_p + (vgd_p le stress_vgd_max_v)*stress_vgd_max_v
+  let stress_vgd_max_v = max(vgd_n, stress_vgd_max_v)
+  let stress_vgd_max_v = max(vgd_p, stress_vgd_max_v)
 end
 let boost_margin_v = vccd - boost_max_v
-let stress_max_v = (stress_vgs_max_v gt stress_vgd_max_v)*stress_vgs_max_v + (stress_vgs_max_v le stress_vgd_max_v)*stress_vgd_max_v
+let stress_max_v = max(stress_vgs_max_v, stress_vgd_max_v)
 let stress_margin_v = vccd - stress_max_v
 print stress_vgs_max_v stress_vgd_max_v boost_margin_v stress_margin_v
 .endc
