@@ -14,14 +14,21 @@ def read_codes(path, count):
     """Read a code file written by ngspice wrdata: one 'index code' pair a line.
 
     The file must hold exactly `count` codes, indexed 0 to count-1 in order,
-    each an integer from 0 to 1023. Anything else raises CodeFileError.
+    each an integer from 0 to 1023, and end with a newline. Anything else
+    raises CodeFileError.
     """
     path = Path(path)
     if not path.is_file():
         raise CodeFileError(f"{path}: no such file")
 
+    # wrdata ends every line, so a missing last newline means a cut file whose
+    # last line may still parse
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise CodeFileError(f"{path}: no newline at the end, the file was cut")
+
     codes = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         fields = line.split()

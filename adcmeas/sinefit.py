@@ -3,6 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import linalg
 
+MIN_AMPLITUDE = 1.0  # LSB
+
 
 @dataclass
 class SineFit:
@@ -38,4 +40,7 @@ def fit_sine(codes, sample_rate, frequency):
     basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
     (a, b, offset), *_ = linalg.lstsq(basis, codes)
     residual = codes - basis @ np.array([a, b, offset])
-    return SineFit(float(np.hypot(a, b)), float(np.arctan2(-b, a)), float(offset), residual)
+    amplitude = float(np.hypot(a, b))
+    if amplitude < MIN_AMPLITUDE:
+        raise ValueError(f"no sine in the record: fitted amplitude {amplitude:.3g} LSB")
+    return SineFit(amplitude, float(np.arctan2(-b, a)), float(offset), residual)

@@ -65,10 +65,40 @@ def test_code_file_reads_sixteen_codes():
     assert fit.worst_residual < 1.0
 
 
-@pytest.mark.parametrize("name", ["sine16_truncated.txt", "sine16_garbled.txt", "absent.txt"])
+@pytest.mark.parametrize("name", ["sine16_truncated.txt", "sine16_cut.txt", "sine16_garbled.txt", "absent.txt"])
 def test_bad_code_files_fail(name):
     with pytest.raises(CodeFileError):
         read_codes(CASES / name, 16)
+
+
+def test_cut_file_parses_but_for_its_end(tmp_path):
+    text = (CASES / "sine16_cut.txt").read_text()
+    assert text.splitlines()[-1].split() == ["1.500000e+01", "1"]
+    path = tmp_path / "codes.txt"
+    path.write_text(text + "\n")
+    assert read_codes(path, 16)[-1] == 1
+
+
+def test_flat_record_fails():
+    codes = read_codes(CASES / "flat16.txt", 16)
+    with pytest.raises(ValueError, match="no sine"):
+        fit_sine(codes, FS, FIN)
+
+
+def test_command_fails_on_flat_record(capsys):
+    status = main([str(CASES / "flat16.txt"), "--count", "16", "--fs", "1e6", "--fin", "0.49e6"])
+    assert status == 1
+    assert "worst_resid_lsb" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("amplitude, fails", [(0.5, True), (2.0, False)])
+def test_sine_below_one_lsb_fails(amplitude, fails):
+    codes = sine(amplitude, 0.2, 512.0)
+    if fails:
+        with pytest.raises(ValueError, match="no sine"):
+            fit_sine(codes, FS, FIN)
+    else:
+        assert fit_sine(codes, FS, FIN).amplitude == pytest.approx(amplitude, abs=1e-9)
 
 
 def test_code_out_of_range_fails(tmp_path):

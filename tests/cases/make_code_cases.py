@@ -13,3 +13,7 @@ lines = [f" {index:.6e}\t{code:.6e}" for index, code in enumerate(codes)]
 garbled = list(lines)
 garbled[7] = " 7.000000e+00\t5.1#0000e+02"
 (here / "sine16_garbled.txt").write_text("\n".join(garbled) + "\n")
+
+# cut inside the last line, which still reads as index 15 and code 9
+(here / "sine16_cut.txt").write_text("\n".join(lines)[:-11])
+(here / "flat16.txt").write_text("\n".join(f" {index:.6e}\t{512:.6e}" for index in range(16)) + "\n")
