@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/albedo_ctrl_cosim.so
 RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
 
-.PHONY: all deps tools netlist cosim lint unit test signoff bench clean
+.PHONY: all deps tools netlist cosim lint unit test signoff bench crossings clean
 
 all: netlist cosim
 
@@ -66,6 +66,14 @@ signoff: deps all
 # main bench: the whole converter on the DC set at the typical corner
 bench: deps all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/albedo.toml dc --corner tt
+
+# outside CI: the short block benches at the crossings of the specification's ranges
+JOBS ?= 6
+CROSSING_BENCHES := sampler cmp noise startup offset
+
+crossings: deps all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+	  -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build
