@@ -7,10 +7,12 @@ CELLS := albedo_sampler albedo_cdac albedo_drv albedo_bias albedo_preamp albedo_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/albedo_ctrl_cosim.so
 RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/albedo_cdac.gds
 
-.PHONY: all deps tools netlist cosim lint unit test signoff bench clean
+.PHONY: all deps tools netlist cosim layout lint unit test signoff bench clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 deps: $(VENV)/installed
 
@@ -21,7 +23,7 @@ $(VENV)/installed: requirements.txt
 
 # tools that the project uses from the machine
 tools:
-	@for tool in ngspice xschem verilator iverilog signoff; do \
+	@for tool in ngspice xschem verilator iverilog magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$(XSCHEMRC)" || { echo "missing PDK xschemrc under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test -f "$(VLNGGEN)" || { echo "missing ngspice vlnggen script"; exit 1; }
@@ -33,6 +35,15 @@ build/xschem/%.spice: xschem/%.sch | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q "^.subckt $* " $@ || { echo "netlist of $* has no subcircuit"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/albedo_cdac.tcl layout/albedo_cdac.sizes | tools
+	@test -f "$(MAGICRC)" || { echo "missing magicrc under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/albedo_cdac.tcl > build/layout/albedo_cdac.log 2>&1 \
+	  || { cat build/layout/albedo_cdac.log; exit 1; }
+	@test -f $@ || { cat build/layout/albedo_cdac.log; echo "no layout written"; exit 1; }
 
 cosim: $(COSIM)
 

@@ -1,55 +1,14 @@
 #!/usr/bin/env python3
 """Types out albedo_cdac.sch and albedo_drv.sch, whose arrays are regular (generated files)."""
-import math
 import os
 import sys
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
 
-# capacitor sizes (um), kit cap_mim_m3_1: C = 2 fF/um^2 * (W + 0.15)^2 at nominal
-WU = 10.0
-WT = 5.6
-WH = 3.915
-CA, DW = 2e-3, 0.15  # pF/um^2, um
-
-
-def cmim(w):
-    return CA * (w + DW) ** 2 * 1e3  # fF
-
-
-def bottom_plate(w):
-    # met3 plate 0.14 um past capm each side, kit met3-to-field area and half its fringe
-    side = w + DW + 0.28
-    return 0.0126 * side * side + 0.054 * 4 * side  # fF
-
-
-ROUTE_UNIT = 1.0      # fF of bottom-plate route per unit tapped
-ROUTE_DRIVER = 10.0   # fF from the driver row to the array
-ROUTE_TOP = 30.0
-ROUTE_LSBTOP = 25.0
-SAMPLER_LSBTOP = 1.5  # drain of the lsbtop reset switch, outside this cell
-SWITCH_DRAIN = 0.4    # fF per 0.42 um trim switch finger, junction and overlap
-
-CU, CT, CH = cmim(WU), cmim(WT), cmim(WH)
-bp_u, bp_t, bp_h = bottom_plate(WU), bottom_plate(WT), bottom_plate(WH)
-node_t = bp_t + ROUTE_UNIT + SWITCH_DRAIN
-node_h = bp_h + 0.5 * ROUTE_UNIT + SWITCH_DRAIN
-float_t = node_t * CT / (CT + node_t)
-float_h = node_h * CH / (CH + node_h)
-
-
-def solve_cb():
-    cb = 1.2 * CU
-    for _ in range(20):
-        cp = ROUTE_LSBTOP + bottom_plate(math.sqrt(cb / CA / 1e3) - DW) + SAMPLER_LSBTOP + 15 * float_t + float_h
-        cb = (32 * CU + 16 * CT + cp) / 31
-    return cb, cp
-
-
-CB, CP = solve_cb()
-WB = round((math.sqrt(CB / CA / 1e3) - DW) / 0.005) * 0.005
-CB_DRAWN = cmim(WB)
-bp_b = bottom_plate(WB)
+# capacitor sizes (um), shared with the layout script
+SIZES = dict(line.split() for line in open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout", "albedo_cdac.sizes")))
+WU, WT, WH = (float(SIZES[key]) for key in ("unit", "trim", "half"))
+WB, LB = float(SIZES["bridge_w"]), float(SIZES["bridge_l"])
 
 # driver unit widths (um), L = 0.15 except the msb pull-downs
 MSB_NMOS_L = 0.5
@@ -60,7 +19,6 @@ WS_UNIT = 0.5
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 PMOS_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
-CAPA_PINS = {"p": (0, -30), "m": (0, 30)}
 
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -105,27 +63,23 @@ def mos(kind, name, w, nf, length=0.15):
             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
 
 
-def mim(name, w):
-    return f"name={name} model=cap_mim_m3_1 W={w:g} L={w:g} MF=1 spiceprefix=X"
-
-
-def capa(name, value):
-    return f"name={name} value={value:.2f}f m=1"
+def mim(name, w, length=None):
+    return f"name={name} model=cap_mim_m3_1 W={w:g} L={length or w:g} MF=1 spiceprefix=X"
 
 
 def cdac():
     sheet = Sheet()
-    ports = "top lsbtop b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th".split()
+    ports = "top lsbtop b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th vss".split()
     for i, net in enumerate(ports):
         sheet.port("iopin", -400, 40 * i, net, i + 1)
 
     y = 0
-    groups = [("msb", "top", [("b9", 16), ("b8", 8), ("b7", 4), ("b6", 2), ("b5", 1), ("bd", 1)], WU, bp_u),
-              ("lsb", "lsbtop", [("l4", 16), ("l3", 8), ("l2", 4), ("l1", 2), ("l0", 1), ("lt", 1)], WU, bp_u),
-              ("trim", "lsbtop", [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1)], WT, bp_t)]
+    groups = [("msb", "top", [("b9", 16), ("b8", 8), ("b7", 4), ("b6", 2), ("b5", 1), ("bd", 1)], WU),
+              ("lsb", "lsbtop", [("l4", 16), ("l3", 8), ("l2", 4), ("l1", 2), ("l0", 1), ("lt", 1)], WU),
+              ("trim", "lsbtop", [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1)], WT)]
     notes = {"msb": "unit cu, 10 um for matching", "lsb": "unit cu, same cell as msb",
              "trim": "ct near 0.32 cu, 0.25 lsb step"}
-    for group, plate, bits, w, bp in groups:
+    for group, plate, bits, w in groups:
         sheet.text(-200, y - 80, f"{group} array")
         for net, count in bits:
             x = 0
@@ -133,35 +87,20 @@ def cdac():
                 sheet.device("sky130_fd_pr/cap_mim_m3_1.sym", x, y, mim(f"C{net}_{k}", w), CAP_PINS,
                              {"c0": plate, "c1": net}, notes[group])
                 x += 300
-            load = count * (bp + ROUTE_UNIT) + (0 if group == "trim" else ROUTE_DRIVER)
-            sheet.device("devices/capa.sym", x, y, capa(f"Cw{net}", load), CAPA_PINS,
-                         {"p": net, "m": "0"}, "bottom plate and route")
             y += 200
 
     sheet.text(-200, y - 80, "half step")
     sheet.device("sky130_fd_pr/cap_mim_m3_1.sym", 0, y, mim("Cth", WH), CAP_PINS, {"c0": "lsbtop", "c1": "th"},
                  "ct/2, rounds the trim search")
-    sheet.device("devices/capa.sym", 300, y, capa("Cwth", bp_h + 0.5 * ROUTE_UNIT), CAPA_PINS,
-                 {"p": "th", "m": "0"}, "bottom plate and route")
     y += 200
 
     sheet.text(-200, y - 80, "bridge")
-    sheet.device("sky130_fd_pr/cap_mim_m3_1.sym", 0, y, mim("Cbridge", WB), CAP_PINS, {"c0": "top", "c1": "lsbtop"},
-                 f"(32 cu + 16 ct + cp)/31 with cp {CP:.0f} fF")
-    sheet.device("devices/capa.sym", 300, y, capa("Cwbridge", bp_b), CAPA_PINS, {"p": "lsbtop", "m": "0"},
-                 "bridge bottom plate")
+    sheet.device("sky130_fd_pr/cap_mim_m3_1.sym", 0, y, mim("Cbridge", WB, LB), CAP_PINS, {"c0": "top", "c1": "lsbtop"},
+                 "(32 cu + 16 ct + cp)/31, cp extracted on lsbtop at trim 16")
     y += 200
 
-    sheet.text(-200, y - 80, "top plate routes")
-    sheet.text(700, y - 80,
-               "The kit's mim model has no bottom-plate parasitic, so met3 to field (area and half the\n"
-               "fringe) is added on every bottom-plate net. Estimated cp on lsbtop at trim 16 while\n"
-               f"weighing: strap {ROUTE_LSBTOP:.0f} fF, bridge bottom plate {bp_b:.1f} fF, reset switch drain "
-               f"{SAMPLER_LSBTOP:.1f} fF,\nfloating trim plates {15 * float_t + float_h:.1f} fF.")
-    sheet.device("devices/capa.sym", 0, y, capa("Cwtop", ROUTE_TOP), CAPA_PINS, {"p": "top", "m": "0"},
-                 "met4 strap over the msb array")
-    sheet.device("devices/capa.sym", 300, y, capa("Cwlsbtop", ROUTE_LSBTOP), CAPA_PINS, {"p": "lsbtop", "m": "0"},
-                 "met4 strap over the lsb and trim banks")
+    sheet.text(-200, y - 80, "Ring dummies have both plates on vss and are not drawn here. Wire loads come\n"
+                             "from the extracted layout.")
     sheet.write(f"{OUT}/albedo_cdac.sch")
 
 
@@ -210,11 +149,6 @@ def drv():
 
 
 if __name__ == "__main__":
-    print(f"cu {CU:.3f} ct {CT:.3f} ({CT / CU:.3f} cu) ch {CH:.3f} fF")
-    print(f"bottom plates: unit {bp_u:.2f} ct {bp_t:.2f} ch {bp_h:.2f} bridge {bp_b:.2f} fF")
-    print(f"floating trim per unit {float_t:.2f} fF, half {float_h:.2f} fF")
-    print(f"cp {CP:.2f} fF, cb ideal {CB:.3f} fF, drawn W {WB:.3f} -> {CB_DRAWN:.3f} fF")
-    step = 31 / 32 * (CT - float_t) / CB_DRAWN
-    print(f"step {step:.4f} lsb")
+    print(f"unit {WU:g} um, trim {WT:g} um, half step {WH:g} um, bridge {WB:g} x {LB:g} um")
     cdac()
     drv()
