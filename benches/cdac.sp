@@ -1,181 +1,159 @@
-albedo split dac: carry step, trim range and msb settling
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+albedo split dac: trim search and carry steps of the drawn dac with its drivers
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/albedo_cdac.spice
 .include ../build/xschem/albedo_drv.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8 vccd=vdd vref=1.5 vcm=0.75
-.param cu=206.045f
+.param topen=100n tcode=140n tper=40n
+.param mode=0 trim=16
+.include cdac_controls.spice
 
-* ideal array for the accuracy check: cb = 32/31 cu, no trim bank, no parasitics
-.subckt albedo_cdac_ideal top lsbtop b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th
-c9 top b9 {16*cu}
-c8 top b8 {8*cu}
-c7 top b7 {4*cu}
-c6 top b6 {2*cu}
-c5 top b5 {cu}
-cd top bd {cu}
-cl4 lsbtop l4 {16*cu}
-cl3 lsbtop l3 {8*cu}
-cl2 lsbtop l2 {4*cu}
-cl1 lsbtop l1 {2*cu}
-cl0 lsbtop l0 {cu}
-clt lsbtop lt {cu}
-cb top lsbtop {32*cu/31}
-.ends
+* supplies, and the references through 50 ohm
+vvdda vdda 0 {vdd}
+vvccd vccd 0 {vccd}
+vvref vref_src 0 {vref}
+rvref vref_src vref 50
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50
+vvin vin_src 0 0
+rvin vin_src vin 50
 
-* dac with its drivers, reference and reset switches, loaded as in the converter
-.subckt dut top lsbtop pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd lb4 lb3 lb2 lb1 lb0 lbt
-+ tg4 tg3 tg2 tg1 tg0 tgh rst vdda vss
-xdac top lsbtop b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th albedo_cdac
+xdac top lsbtop b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th 0 albedo_cdac
 xdrv pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd lb4 lb3 lb2 lb1 lb0 lbt tg4 tg3 tg2 tg1 tg0 tgh
-+ b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th vref vss albedo_drv
-xload top lsbtop b9 b8 b7 b6 b5 bd vref rst vdda vss loads
-.ends
++ b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th vref 0 albedo_drv
 
-.subckt dut_ideal top lsbtop pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd lb4 lb3 lb2 lb1 lb0 lbt
-+ tg4 tg3 tg2 tg1 tg0 tgh rst vdda vss
-xdac top lsbtop b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th albedo_cdac_ideal
-xdrv pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd lb4 lb3 lb2 lb1 lb0 lbt tg4 tg3 tg2 tg1 tg0 tgh
-+ b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th vref vss albedo_drv
-xload top lsbtop b9 b8 b7 b6 b5 bd vref rst vdda vss loads
-.ends
+* sampler: reset switches, and the input switches held off
+xmtop top rtop vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmlsb lsbtop rlsb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn9 vin 0 b9 0 sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn8 vin 0 b8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn7 vin 0 b7 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn6 vin 0 b6 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5 vin 0 b5 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd vin 0 bd 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp9 vin vdda b9 vdda sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp8 vin vdda b8 vdda sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp7 vin vdda b7 vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp6 vin vdda b6 vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5 vin vdda b5 vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd vin vdda bd vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* neighbours of the dac at estimated sizes
-.subckt loads top lsbtop b9 b8 b7 b6 b5 bd vref rst vdda vss
-vref vref_src vss {vref}
-rref vref_src vref 50
-vcm vcm_src vss {vcm}
-rcm vcm_src vcm 50
-vin vin_src vss {vcm}
-rin vin_src vin 50
+* comparator input pair and the route to it
+xmin1 vdda top tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmin2 vdda vcm tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+itail tail 0 20u
+cwire top 0 25f
 
-* reset switches, and the sampler's gates held off
-xrtop top rst vcm vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrlsb lsbtop rst vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn9 b9 vss vin vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xtp9 b9 vdda vin vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-xtn8 b8 vss vin vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xtp8 b8 vdda vin vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xtn7 b7 vss vin vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtp7 b7 vdda vin vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtn6 b6 vss vin vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp6 b6 vdda vin vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn5 b5 vss vin vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtp5 b5 vdda vin vdda sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtnd bd vss vin vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtpd bd vdda vin vdda sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* comparator input and the route to it
-xcmp vss top vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire top vss 25f
-.ends
-
-* supplies
-vdda vdda 0 {vdd}
-vccd vccd 0 {vccd}
-von von 0 {vccd}
-
-* controller outputs: 512 while reset, then 0, 512, 511, 512, 511 one a 40 ns step
-* (pg = ng = not bit for the msb drivers, lb = not bit for the lsb drivers)
-vrst rst 0 pwl(0 {vccd} 50n {vccd} 50.1n 0)
-v9 c9 0 pwl(0 0 60n 0 60.1n {vccd} 100n {vccd} 100.1n 0 140n 0 140.1n {vccd}
-+ 180n {vccd} 180.1n 0 220n 0 220.1n {vccd})
-vlow clow 0 pwl(0 {vccd} 140n {vccd} 140.1n 0 180n 0 180.1n {vccd} 220n {vccd} 220.1n 0)
-
-* trim code, and the half step grounded (1) or floating (0)
-.param trim=16 half=0
-vtg4 tg4 0 {vccd*(floor(trim/16) - 2*floor(trim/32))}
-vtg3 tg3 0 {vccd*(floor(trim/8) - 2*floor(trim/16))}
-vtg2 tg2 0 {vccd*(floor(trim/4) - 2*floor(trim/8))}
-vtg1 tg1 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
-vtg0 tg0 0 {vccd*(trim - 2*floor(trim/2))}
-vtgh tgh 0 {vccd*half}
-
-* gates through kit buffers
-xb_pg9 c9 0 0 vccd vccd pg9 sky130_fd_sc_hd__buf_2
-xb_ng9 c9 0 0 vccd vccd ng9 sky130_fd_sc_hd__buf_2
-xb_pg8 clow 0 0 vccd vccd pg8 sky130_fd_sc_hd__buf_2
-xb_ng8 clow 0 0 vccd vccd ng8 sky130_fd_sc_hd__buf_2
-xb_pg7 clow 0 0 vccd vccd pg7 sky130_fd_sc_hd__buf_2
-xb_ng7 clow 0 0 vccd vccd ng7 sky130_fd_sc_hd__buf_2
-xb_pg6 clow 0 0 vccd vccd pg6 sky130_fd_sc_hd__buf_2
-xb_ng6 clow 0 0 vccd vccd ng6 sky130_fd_sc_hd__buf_2
-xb_pg5 clow 0 0 vccd vccd pg5 sky130_fd_sc_hd__buf_2
-xb_ng5 clow 0 0 vccd vccd ng5 sky130_fd_sc_hd__buf_2
-xb_pgd von 0 0 vccd vccd pgd sky130_fd_sc_hd__buf_2
-xb_ngd von 0 0 vccd vccd ngd sky130_fd_sc_hd__buf_2
-xb_lb4 clow 0 0 vccd vccd lb4 sky130_fd_sc_hd__buf_2
-xb_lb3 clow 0 0 vccd vccd lb3 sky130_fd_sc_hd__buf_2
-xb_lb2 clow 0 0 vccd vccd lb2 sky130_fd_sc_hd__buf_2
-xb_lb1 clow 0 0 vccd vccd lb1 sky130_fd_sc_hd__buf_2
-xb_lb0 clow 0 0 vccd vccd lb0 sky130_fd_sc_hd__buf_2
-xb_lbt von 0 0 vccd vccd lbt sky130_fd_sc_hd__buf_2
-
-xdut top lsbtop pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd lb4 lb3 lb2 lb1 lb0 lbt
-+ tg4 tg3 tg2 tg1 tg0 tgh rst vdda 0 dut
-xideal topid lsbid c9 clow clow clow clow von c9 clow clow clow clow von clow clow clow clow clow von
-+ 0 0 0 0 0 0 rst vdda 0 dut_ideal
+* controller outputs through kit buffers: pg = ng = lb = not bit, trim
+* switches on for the trim code, half step grounded in the carry run only
+vcrst crst 0 pwl(0 {vccd} {topen} {vccd} {topen+100p} 0)
+vct4 ct4 0 {vccd*(floor(trim/16) - 2*floor(trim/32))}
+vct3 ct3 0 {vccd*(floor(trim/8) - 2*floor(trim/16))}
+vct2 ct2 0 {vccd*(floor(trim/4) - 2*floor(trim/8))}
+vct1 ct1 0 {vccd*(floor(trim/2) - 2*floor(trim/4))}
+vct0 ct0 0 {vccd*(trim - 2*floor(trim/2))}
+vcth cth 0 {vccd*mode}
+xbrtop crst 0 0 vccd vccd rtop sky130_fd_sc_hd__buf_2
+xbrlsb crst 0 0 vccd vccd rlsb sky130_fd_sc_hd__buf_2
+xbpg9 cb9 0 0 vccd vccd pg9 sky130_fd_sc_hd__buf_2
+xbng9 cb9 0 0 vccd vccd ng9 sky130_fd_sc_hd__buf_2
+xbpg8 cb8 0 0 vccd vccd pg8 sky130_fd_sc_hd__buf_2
+xbng8 cb8 0 0 vccd vccd ng8 sky130_fd_sc_hd__buf_2
+xbpg7 cb7 0 0 vccd vccd pg7 sky130_fd_sc_hd__buf_2
+xbng7 cb7 0 0 vccd vccd ng7 sky130_fd_sc_hd__buf_2
+xbpg6 cb6 0 0 vccd vccd pg6 sky130_fd_sc_hd__buf_2
+xbng6 cb6 0 0 vccd vccd ng6 sky130_fd_sc_hd__buf_2
+xbpg5 cb5 0 0 vccd vccd pg5 sky130_fd_sc_hd__buf_2
+xbng5 cb5 0 0 vccd vccd ng5 sky130_fd_sc_hd__buf_2
+xbpgd cbd 0 0 vccd vccd pgd sky130_fd_sc_hd__buf_2
+xbngd cbd 0 0 vccd vccd ngd sky130_fd_sc_hd__buf_2
+xblb4 cl4 0 0 vccd vccd lb4 sky130_fd_sc_hd__buf_2
+xblb3 cl3 0 0 vccd vccd lb3 sky130_fd_sc_hd__buf_2
+xblb2 cl2 0 0 vccd vccd lb2 sky130_fd_sc_hd__buf_2
+xblb1 cl1 0 0 vccd vccd lb1 sky130_fd_sc_hd__buf_2
+xblb0 cl0 0 0 vccd vccd lb0 sky130_fd_sc_hd__buf_2
+xblbt clt 0 0 vccd vccd lbt sky130_fd_sc_hd__buf_2
+xbtg4 ct4 0 0 vccd vccd tg4 sky130_fd_sc_hd__buf_2
+xbtg3 ct3 0 0 vccd vccd tg3 sky130_fd_sc_hd__buf_2
+xbtg2 ct2 0 0 vccd vccd tg2 sky130_fd_sc_hd__buf_2
+xbtg1 ct1 0 0 vccd vccd tg1 sky130_fd_sc_hd__buf_2
+xbtg0 ct0 0 0 vccd vccd tg0 sky130_fd_sc_hd__buf_2
+xbtgh cth 0 0 vccd vccd tgh sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
 option reltol=1e-5
-save top topid pg9 von
+save top lsbtop
 
-* one array, one mismatch sample: the trim code changes between runs.
-* top is read 1 ns before each step ends (codes 0, 512, 511, 512, 511), and
-* the reads of 511 on both sides of the middle 512 cancel a linear drift
-let carry = vector(5)
-let settle = vector(2)
-let reference = vector(1)
-let i0 = floor(99n/50p + 0.5)
-let i1 = floor(139n/50p + 0.5)
-let i2 = floor(179n/50p + 0.5)
-let i3 = floor(219n/50p + 0.5)
-let i4 = floor(259n/50p + 0.5)
-let k = 0
-foreach code 16 17 0 31 16
-  alterparam trim=$code
-  if k = 4
-    alterparam half=1
-  end
+* trim search: one weighing a bit from the msb, top read 1 ns before the
+* step and 1 ns before the end
+set found = 0
+set weigh16 = 0
+set grid = 0.1n
+foreach bit 16 8 4 2 1
+  let trial = $found + $bit
+  alterparam mode=0
+  alterparam trim=$&trial
   reset
-  tran 50p 260n
-  linearize top topid pg9 von
-  let carry[k] = (top[i3] - (top[i2] + top[i4])/2)/((top[i1] - top[i0])/512) - 1
-
-  if k = 0
-    let reference[0] = (topid[i3] - (topid[i2] + topid[i4])/2)/((topid[i1] - topid[i0])/512) - 1
-
-    * msb settling, 512 to 0 and 0 to 512, from the buffered gate at half supply
-    let index = vector(length(time))
-    let vhalf = von[0]/2
-    let band = 0.1*(top[i1] - top[i0])/512
-    let window = (time ge 60n) & (time le 98n)
-    let late = window*(abs(top - top[i0]) gt band)*index
-    let gate = window*(pg9 lt vhalf)*index
-    let settle[0] = (time[vecmax(late) + 1] - time[vecmax(gate) + 1])*1e9
-    let window = (time ge 100n) & (time le 138n)
-    let late = window*(abs(top - top[i1]) gt band)*index
-    let gate = window*(pg9 gt vhalf)*index
-    let settle[1] = (time[vecmax(late) + 1] - time[vecmax(gate) + 1])*1e9
+  tran $grid 240n
+  linearize top
+  let rise = top[2390] - top[1390]
+  if rise > 0
+    set found = "$&trial"
   end
-  let k = k + 1
+  if $bit = 16
+    set weigh16 = "$&rise"
+  end
 end
 
-let trim_step_lsb = carry[1] - carry[0]
-let trim_range_lo_lsb = carry[2]
-let trim_range_hi_lsb = carry[3]
-let carry_err_trim16_lsb = carry[0]
-let half_step_lsb = carry[4] - carry[0]
-let settle_ns = vecmax(settle)
-let carry_ideal_check_lsb = reference
-echo "trim_step_lsb = $&trim_step_lsb"
-echo "trim_range_lo_lsb = $&trim_range_lo_lsb"
-echo "trim_range_hi_lsb = $&trim_range_hi_lsb"
-echo "carry_err_trim16_lsb = $&carry_err_trim16_lsb"
-echo "half_step_lsb = $&half_step_lsb"
-echo "settle_ns = $&settle_ns"
-echo "carry_ideal_check_lsb = $&carry_ideal_check_lsb"
+* carry run at the code found, half step grounded; top read 1 ns before the
+* end of each code
+alterparam mode=1
+alterparam trim=$found
+reset
+let tstop = 140n + 96*40n
+tran $grid $&tstop
+linearize top lsbtop
+let count = 95
+let held = vector(count)
+let index = 0
+dowhile index < count
+  let held[index] = top[(140 + (index + 1)*40 - 1)*10]
+  let index = index + 1
+end
+let lsb = (held[1] - held[0])/1023
+let errors = vector(31)
+let step = 0
+dowhile step < 31
+  let errors[step] = (held[3 + 3*step] - (held[2 + 3*step] + held[4 + 3*step])/2)/lsb - 1
+  let step = step + 1
+end
+let worst_err_lsb = vecmax(abs(errors))
+let max_err_lsb = vecmax(errors)
+let min_err_lsb = vecmin(errors)
+let weigh16_err_lsb = -31/32*$weigh16/lsb
+let lsb_uv = lsb*1e6
+let top_min_v = vecmin(top)
+let top_max_v = vecmax(top)
+let lsbtop_min_v = vecmin(lsbtop)
+let lsbtop_max_v = vecmax(lsbtop)
+echo "trim_code = $found"
+echo "worst_err_lsb = $&worst_err_lsb"
+echo "max_err_lsb = $&max_err_lsb"
+echo "min_err_lsb = $&min_err_lsb"
+echo "weigh16_err_lsb = $&weigh16_err_lsb"
+echo "lsb_uv = $&lsb_uv"
+echo "top_min_v = $&top_min_v"
+echo "top_max_v = $&top_max_v"
+echo "lsbtop_min_v = $&lsbtop_min_v"
+echo "lsbtop_max_v = $&lsbtop_max_v"
+let step = 0
+dowhile step < 31
+  let multiple = 32*(step + 1)
+  let err = errors[step]
+  echo "err_lsb_$&multiple = $&err"
+  let step = step + 1
+end
 .endc
 .end

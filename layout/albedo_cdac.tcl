@@ -148,25 +148,27 @@ dict set sides th $size(half)
 rect m4 [expr {18 * $pitch_x + $unit}] -1.8 $trim_x [expr {3 * $trim_pitch_y + $trim + 0.8}]
 array $trim_x 0 $trim_pitch_x $trim_pitch_y $trim $sides $bank {t4 t3 t2 t1 t0 th} 0 {0.8 2.8 4.8} 0.8
 
-# top and lsbtop in met5 above the shield: one strip a row, joined by bars
-# over the dummy columns. The bars keep 2.4 um from the nearest active plate,
-# and the msb strips run on over the outer dummies by as much, so that every
-# unit sees the same top-plate wiring.
-set middle_x [expr {9 * $pitch_x}]
-set top_bar [list [expr {$middle_x + 1.0}] [expr {$middle_x + 4.0}]]
-set lsbtop_bar [list [expr {$middle_x + $unit - 4.0}] [expr {$middle_x + $unit - 1.0}]]
-set right_bar [list [expr {18 * $pitch_x + 2.0}] [expr {18 * $pitch_x + 5.0}]]
-set strip_first [expr {$pitch_y + $unit / 2.0 - 0.8}]
-for {set j 1} {$j <= 4} {incr j} {
+# top and lsbtop in met5 above the shield: one strip over each row, dummy
+# rows too, so that every unit sees the same top-plate wiring. The strips are
+# joined over the outer half of the outer dummy columns, 8 um from the nearest
+# active plate, and meet the bridge above the middle column.
+set middle_x [expr {9 * $pitch_x + $unit / 2.0}]
+set top_bar [list [expr {$middle_x - 4.0}] [expr {$middle_x - 1.0}]]
+set lsbtop_bar [list [expr {$middle_x + 1.0}] [expr {$middle_x + 4.0}]]
+set left_bar [list 0 3.0]
+set right_bar [list [expr {18 * $pitch_x + $unit - 3.0}] [expr {18 * $pitch_x + $unit}]]
+set last_row [expr {5 * $pitch_y + $unit / 2.0}]
+for {set j 0} {$j <= 5} {incr j} {
     set y [expr {$j * $pitch_y + $unit / 2.0}]
-    rect m5 [expr {$pitch_x - 5.6}] [expr {$y - 0.8}] [lindex $top_bar 1] [expr {$y + 0.8}]
-    rect m5 [lindex $lsbtop_bar 0] [expr {$y - 0.8}] [lindex $right_bar 1] [expr {$y + 0.8}]
+    rect m5 [lindex $left_bar 0] [expr {$y - 0.8}] [expr {$middle_x - 0.8}] [expr {$y + 0.8}]
+    rect m5 [expr {$middle_x + 0.8}] [expr {$y - 0.8}] [lindex $right_bar 1] [expr {$y + 0.8}]
 }
 for {set j 0} {$j < 4} {incr j} {
     set y [expr {$j * $trim_pitch_y + $trim / 2.0}]
     rect m5 [lindex $right_bar 0] [expr {$y - 0.8}] [expr {$trim_x + 7 * $trim_pitch_x + $trim}] [expr {$y + 0.8}]
 }
-rect m5 [lindex $right_bar 0] [expr {$trim / 2.0 - 0.8}] [lindex $right_bar 1] [expr {4 * $pitch_y + $unit / 2.0 + 0.8}]
+rect m5 [lindex $left_bar 0] [expr {$unit / 2.0 - 0.8}] [lindex $left_bar 1] [expr {$last_row + 0.8}]
+rect m5 [lindex $right_bar 0] [expr {$trim / 2.0 - 0.8}] [lindex $right_bar 1] [expr {$last_row + 0.8}]
 
 # bridge above the middle column: capm contact under the top bar, bottom
 # plate carried out to the lsbtop bar
@@ -186,8 +188,8 @@ rect m4 [expr {$lsbtop_cx - 1.1}] [expr {$bridge_cy - 1.1}] [expr {$lsbtop_cx + 
 rect via4 [expr {$lsbtop_cx - 0.59}] [expr {$bridge_cy - 0.59}] [expr {$lsbtop_cx + 0.59}] [expr {$bridge_cy + 0.59}]
 
 set edge [expr {$bridge_top + 1.2}]
-rect m5 [lindex $top_bar 0] $strip_first [lindex $top_bar 1] $edge
-rect m5 [lindex $lsbtop_bar 0] $strip_first [lindex $lsbtop_bar 1] $edge
+rect m5 [lindex $top_bar 0] $last_row [lindex $top_bar 1] $edge
+rect m5 [lindex $lsbtop_bar 0] $last_row [lindex $lsbtop_bar 1] $edge
 
 # ports
 pin top m5 $bridge_cx [expr {$edge - 0.5}]
