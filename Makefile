@@ -70,6 +70,7 @@ test: deps all lint unit signoff
 
 # the sine bench's measurement runs on the project's Python
 signoff: deps all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/albedo_cdac.toml
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/albedo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

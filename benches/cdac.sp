@@ -89,7 +89,6 @@ save top lsbtop
 * trim search: one weighing a bit from the msb, top read 1 ns before the
 * step and 1 ns before the end
 set found = 0
-set weigh16 = 0
 set grid = 0.1n
 foreach bit 16 8 4 2 1
   let trial = $found + $bit
@@ -103,7 +102,11 @@ foreach bit 16 8 4 2 1
     set found = "$&trial"
   end
   if $bit = 16
-    set weigh16 = "$&rise"
+    set rise16 = "$&rise"
+  end
+  if $bit = 8
+    set rise8 = "$&rise"
+    set trial8 = "$&trial"
   end
 end
 
@@ -132,7 +135,10 @@ end
 let worst_err_lsb = vecmax(abs(errors))
 let max_err_lsb = vecmax(errors)
 let min_err_lsb = vecmin(errors)
-let weigh16_err_lsb = -31/32*$weigh16/lsb
+
+* the weighing's error is -31/32 of its rise, with the half step floating
+let weigh16_err_lsb = -31/32*$rise16/lsb
+let trim_step_lsb = -31/32*(($rise8) - ($rise16))/lsb/($trial8 - 16)
 let lsb_uv = lsb*1e6
 let top_min_v = vecmin(top)
 let top_max_v = vecmax(top)
@@ -143,6 +149,7 @@ echo "worst_err_lsb = $&worst_err_lsb"
 echo "max_err_lsb = $&max_err_lsb"
 echo "min_err_lsb = $&min_err_lsb"
 echo "weigh16_err_lsb = $&weigh16_err_lsb"
+echo "trim_step_lsb = $&trim_step_lsb"
 echo "lsb_uv = $&lsb_uv"
 echo "top_min_v = $&top_min_v"
 echo "top_max_v = $&top_max_v"

@@ -139,3 +139,53 @@ start of tracking and at bit updates, is one open item under the
 switch_stress row; holding every plate at one level before tracking starts
 is the next thing to try, with the top switch closed first so that top does
 not follow the plates down.
+
+Layout drawn at twice its size
+------------------------------
+
+The first layout of albedo_cdac came out about 556 by 199 µm, and LVS found every
+capacitor at four times its schematic area. Magic's ``box values`` takes
+lambda (0.01 µm) in the sky130A setup, not the 0.005 µm internal grid that
+the script's coordinates were scaled to. The script now sets ``units
+internal`` and ``snap internal`` before it draws, and LVS matched on the
+next extraction.
+
+Wide-metal spacing at the half-step capacitor
+---------------------------------------------
+
+KLayout and Magic passed every rule but two on the first DRC run. The met4
+shield was opened over the capm of the half-step capacitor only (3.915 µm
+inside a 5.6 µm trim footprint), which made the shield wider than 3 µm there,
+and its corners came within 0.4 µm of the neighbouring openings (met4.5a).
+The bus ends also stopped 0.2 µm past a stub's via1 only on one side
+(via.5a). The shield is now opened over the whole footprint of every
+capacitor, and each bus reaches past its outer vias.
+
+Unequal top-plate wiring on the b9 units
+----------------------------------------
+
+In the first drawn array the met5 bar that joins the top strips ran 2.4 µm
+from the column of b9 units next to the middle dummy column, and the outer
+active rows had a top strip on one side only. The extracted netlist gave b9
+0.22 fF more top-to-plate capacitance than 16 times a unit's, and b8
+0.08 fF less. One LSB is Cu/32, about 6.5 fF on top, and the cdac bench at
+tt (extracted) read a carry error of 0.145 LSB at 512 against about 0.1
+at the other multiples of 32. The strips now run over every row of
+each ring, dummy rows included, and are joined over the outer half of the
+outer dummy columns, 8.4 µm from the nearest active plate. The excess on b9
+fell to 0.09 fF, b8 is within 0.001 fF, and the error at 512 is 0.116 LSB
+against 0.100 to 0.105 elsewhere (cdac bench, tt, extracted).
+
+Floating trim plates heavier than estimated
+-------------------------------------------
+
+The schematic estimated 47 fF for the floating trim plates seen from lsbtop
+at trim code 16, and 78 fF for the whole parasitic of lsbtop. Extracted,
+the trim bottom plates carry the met4 shield over their rims, the met2
+plate lines and the met1 buses, 8 to 12 fF a unit, and the floating plates
+add 100 fF. With the lsbtop strips over the shield (153 fF to vss) the
+parasitic of lsbtop is 291 fF, and the bridge went from 11.015 µm square
+(249.3 fF) to 10 by 12.385 µm (255.1 fF) over three rounds of drawing,
+extraction and sizing. The trim step near code 16 is 0.22 LSB, and the
+trim search finds code 16 at tt, ss_cold and ff_hot (cdac bench,
+extracted).

@@ -138,12 +138,14 @@ the half clock (listed in `signoff/pending`).
 ## Tools
 
 The project needs these tools on the PATH: ngspice 45 (with d_cosim and its
-vlnggen script), xschem, Verilator, Icarus Verilog and `signoff`, the
+vlnggen script), xschem, Magic, Verilator, Icarus Verilog and `signoff`, the
 project's sign-off command. The SKY130 PDK is found through `PDK_ROOT`.
 `signoff run signoff/albedo.toml` runs every bench at every corner and
 compares each figure with the specification's limits. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the open list in `signoff/pending`.
+`signoff run signoff/albedo_cdac.toml` checks the drawn split DAC alone
+(DRC, LVS and the cdac bench on its extracted netlist).
 
 On a fresh machine two commands do everything:
 
@@ -153,8 +155,8 @@ make test     # unit tests, RTL lint, then the whole sign-off (what CI runs)
 ```
 
 Both create a Python environment in `build/venv` with numpy, scipy and
-pytest, netlist the schematics into `build/xschem` and build the
-co-simulated controller into `build/cosim`.
+pytest, netlist the schematics into `build/xschem`, draw the split DAC into
+`build/layout` and build the co-simulated controller into `build/cosim`.
 
 ## Files
 
@@ -162,6 +164,7 @@ co-simulated controller into `build/cosim`.
 |---|---|
 | xschem/ | leaf cells: albedo_sampler, albedo_cdac, albedo_drv, albedo_bias, albedo_preamp, albedo_latch |
 | spice/ | albedo_cmp, the analog top albedo_afe, and albedo_adc with the co-simulated controller and its output cells |
+| layout/ | the Magic Tcl script of albedo_cdac, the capacitor sizes that it shares with the schematic, and the bridge sizing script |
 | rtl/ | albedo_ctrl and its d_cosim wrapper |
 | benches/ | one ngspice deck a bench |
 | adcmeas/ | sine fit and code-file reader (Python) |
