@@ -21,8 +21,8 @@ proc pin {net layer x y} {
     label $net c $layer
 }
 
-# one capacitor in a plate footprint of side plate at x y; the capm of side
-# side is centred in it. The bottom plate has a tab below the capm for its via.
+# one capacitor, its capm centred in a square footprint with the corner at x y.
+# The bottom plate has a tab below the capm for its via.
 proc unit {x y plate side net slot} {
     set inset [expr {floor(($plate - $side) * 100) / 200.0}]
     set cx [expr {$x + $plate / 2.0}]
