@@ -10,7 +10,7 @@ RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/albedo_cdac.gds
 
-.PHONY: all deps tools netlist cosim layout lint unit test signoff bench crossings clean
+.PHONY: all deps tools netlist cosim layout lint unit test signoff bench crossings carry-mc clean
 
 all: netlist cosim layout
 
@@ -81,11 +81,16 @@ bench: deps all
 
 # outside CI: the short block benches at the crossings of the specification's ranges
 JOBS ?= 6
-CROSSING_BENCHES := sampler cmp noise startup offset
+CROSSING_BENCHES := sampler cmp noise startup offset cdac
 
 crossings: deps all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
 	  -j $(JOBS) --out build/crossings
+
+# outside CI: the carry bench over 50 fixed-seed mismatch samples at tt, extracted DAC
+carry-mc: deps all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/albedo.toml carry --corner tt --samples 50 \
+	  -j $(JOBS) --out build/carry-mc
 
 clean:
 	rm -rf build
