@@ -139,3 +139,63 @@ start of tracking and at bit updates, is one open item under the
 switch_stress row; holding every plate at one level before tracking starts
 is the next thing to try, with the top switch closed first so that top does
 not follow the plates down.
+
+Slow latch regeneration
+-----------------------
+
+Waveforms of the dc bench at ss_cold (schematic) showed the StrongARM taking
+21.8 ns to put its outputs half a supply apart from 0.22 mV at its input, of
+31.3 ns of clock high phase. Nothing was late at 1 MS/s, but the 32 MHz
+clock of the stretch row leaves 15.6 ns. A deck of the latch alone (outside
+the project, its pins driven as in the comparator bench) took 23.9 ns from
+0.1 mV at ss_cold: the pair drains needed 9 ns to fall to 1 V, and the
+outputs then regenerated with a time constant of about 2.6 ns.
+
+Three things made it slow. The tail was 0.42/2 µm, the regenerative devices
+were long (0.5 µm NMOS, 1 µm PMOS), and the 4/1 µm followers held the pair
+gates at only 0.57 V at ss_cold, so the lvt pair rather than the tail set the
+current. In the same deck a 2/0.15 µm tail alone gave 7.8 ns, short
+regenerative devices alone 17.2 ns and 8/1 µm followers alone 18.6 ns.
+
+The tail is now 1/0.15 µm, the regenerative NMOS 2/0.15 µm, the lvt PMOS
+2/0.35 µm and the followers 16/1 µm. The wider followers lift the pair gates
+by 63 mV at ss_cold, and they also carried most of the latch offset: over 20
+seeds at tt the latch alone had a sigma of 5.3 mV before and 2.9 mV after
+(3.7 mV with 8/1 µm followers). The short regenerative devices added nothing
+measurable to it. The reset devices stay at 0.84/0.15 µm, because halving
+them gained 2% and they already reset the outputs in well under a
+nanosecond. Kickback onto the storage capacitors stayed below 4 µV after ten
+firings of the same sign (latch-alone deck, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+     - run
+   * - latch_decide_ns (tt, ss_cold, ff_hot)
+     -
+     - 2.90, 3.07, 2.97
+     - cmp bench, schematic
+   * - decide_ns from -0.5 LSB to dcmp (ss_cold)
+     - 14.5
+     - 2.5
+     - cmp bench, schematic
+   * - offset after storage, 3σ of 10 samples
+     - 0.182 LSB
+     - 0.096 LSB
+     - offset bench, tt, schematic
+   * - chain_gain (tt)
+     - 54.4
+     - 52.5
+     - cmp bench, schematic
+   * - late_decisions of 55 firings (tt, ss_cold)
+     -
+     - 0, 0
+     - dc bench, schematic
+
+The chain gain falls by 3.5% because the followers' gate capacitance loads
+the storage capacitors. The first comparator bench with the latch alone had
+it on vdda, which lifted power_uw at tt from 162.6 to 215.1 µW. The latch
+alone now has its own supply, and power_uw reads 162.5 µW.

@@ -13,12 +13,12 @@ C {devices/opin.sym} -500 30 0 0 {name=p4 lab=dcmp}
 C {devices/iopin.sym} -500 60 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -500 90 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 750 0 0 {name=M1
-L=2
-W=0.42
+L=0.15
+W=1
 nf=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 220 720 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 750 0 0 {name=l8 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 220 780 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 750 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {weak tail, slow integration so the regenerative pairs add little offset} 290 740 0 0 0.2 0.2 {}
+T {short tail, so the pair integrates in about a nanosecond; the regenerative pairs still add little offset} 290 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M2
 L=1
 W=12
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 420 530 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {matches m2} 490 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M4
-L=0.5
+L=0.15
 W=2
 nf=1
 ad=0.58 as=0.58
@@ -79,9 +79,9 @@ C {devices/lab_pin.sym} 20 220 0 1 {name=l19 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l20 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {regenerative pair, 1 um2 for matching} 90 240 0 0 0.2 0.2 {}
+T {regenerative pair at least length, regeneration tau near 0.3 ns at ss_cold} 90 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M5
-L=0.5
+L=0.15
 W=2
 nf=1
 ad=0.58 as=0.58
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 420 280 0 1 {name=l25 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {matches m4} 490 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M6
-L=1
+L=0.35
 W=2
 nf=1
 ad=0.58 as=0.58
@@ -113,9 +113,9 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l27 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l28 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l29 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l30 sig_type=std_logic lab=vdda}
-T {lvt so it helps at 1.62 v} 90 -10 0 0 0.2 0.2 {}
+T {lvt at its least length, so it helps at 1.62 v} 90 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M7
-L=1
+L=0.35
 W=2
 nf=1
 ad=0.58 as=0.58
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} -280 30 0 1 {name=l35 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l36 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -280 -30 0 1 {name=l37 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -280 0 0 1 {name=l38 sig_type=std_logic lab=vdda}
-T {reset, sized for 31 ns} -210 -10 0 0 0.2 0.2 {}
+T {reset, well within the 15.6 ns low phase of the 32 mhz clock} -210 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M9
 L=0.15
 W=0.84
@@ -507,11 +507,11 @@ C {devices/lab_pin.sym} 2020 1000 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {matches m25} 2090 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M30
 L=1
-W=4
+W=16
 nf=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
@@ -521,14 +521,14 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l200 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l201 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l202 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {follower isolates the stored input from latch kickback, which otherwise left 100 mv on the storage caps; 4 um2 for matching} 2490 -10 0 0 0.2 0.2 {}
+T {follower isolates the stored input from latch kickback, which otherwise left 100 mv on the storage caps; 16 um2, since its mismatch is most of the latch offset; its lower vgs lifts the pair gates, which sets the latch speed} 2490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=M31
 L=1
-W=4
+W=16
 nf=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
