@@ -48,6 +48,31 @@ xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
 xcmp inp inn oos clk dcmp vdda 0 albedo_cmp
 cload dcmp 0 5f
 
+* latch alone, fired once from a small input at its pins
+* each pin sees the second preamplifier's 28.7 kohm load and 10 ff drain
+* load behind its 400 ff storage capacitor, as in the converter. 100 meg
+* stands in for the storage reset and sets the dc level (40 us, against a
+* 20 ns window). Its own supply keeps it out of power_uw.
+vsupply_alone vdda_alone 0 {vdd}
+xbias_alone vbn_alone vcmi_alone vdda_alone 0 albedo_bias
+vsmall small 0 1e-4
+bsmallp small_p 0 v = v(vcmi_alone) + v(small)/2
+bsmalln small_n 0 v = v(vcmi_alone) - v(small)/2
+rdrainp small_p drain_p 28.7k
+rdrainn small_n drain_n 28.7k
+cdrainp drain_p 0 10f
+cdrainn drain_n 0 10f
+cstorep drain_p alone_p 400f
+cstoren drain_n alone_n 400f
+rholdp small_p alone_p 100meg
+rholdn small_n alone_n 100meg
+cwirep alone_p 0 5f
+cwiren alone_n 0 5f
+vclk_alone clk_alone_source 0 pwl(0 0 20n 0 21n {vccd})
+xclk_alone clk_alone_source 0 0 vccd vccd clk_alone sky130_fd_sc_hd__buf_2
+xalone alone_p alone_n clk_alone vbn_alone dcmp_alone vdda_alone 0 albedo_latch
+cload_alone dcmp_alone 0 5f
+
 .control
 set num_threads=1
 save dcmp clk vdda xcmp.latp xcmp.latn vsupply#branch
@@ -102,6 +127,23 @@ set gain = $&chain_gain
 set decide = $&decide_ns
 destroy all
 
+* latch decision time from +0.1 and -0.1 mv at its pins, the worse of the two
+save clk_alone vdda_alone xalone.op xalone.on
+set latch_worst = 0
+foreach small_value 1e-4 -1e-4
+  alter vsmall dc = $small_value
+  tran 0.01n 45n
+  let half = v(vdda_alone)[0]/2
+  let separation = abs(v(xalone.op) - v(xalone.on))
+  meas tran latch_clock when v(clk_alone)=half rise=1
+  meas tran latch_apart when separation=half rise=1 from=latch_clock
+  let latch_ns = 1e9*(latch_apart - latch_clock)
+  if latch_ns gt $latch_worst
+    set latch_worst = $&latch_ns
+  end
+  destroy all
+end
+
 * offset by binary search on the first decision, which sees +0.5 lsb plus
 * the trial value, so the offset is the threshold plus 0.5 lsb.
 save dcmp vdda
@@ -132,5 +174,6 @@ echo "decisions_failed = $failed_count"
 echo "residue_ns = $residue"
 echo "chain_gain = $gain"
 echo "decide_ns = $decide"
+echo "latch_decide_ns = $latch_worst"
 .endc
 .end
