@@ -51,6 +51,7 @@ save v(vin) v(vcm) v(xadc.xafe.xsampler.ng) v(xadc.xafe.xsampler.trkb) v(xadc.bs
 save v(xadc.xafe.b9) v(xadc.xafe.b8) v(xadc.xafe.b7) v(xadc.xafe.b6) v(xadc.xafe.b5) v(xadc.xafe.bd)
 save v(xadc.xafe.xcmp.latp) v(xadc.xafe.xcmp.latn)
 save v(xadc.xafe.top) v(xadc.xafe.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
+save v(xadc.xafe.xcmp.xlatch.op) v(xadc.xafe.xcmp.xlatch.on)
 tran 0.2n $&tstop
 
 * codes against the ideal transfer, whose code k spans k to k+1 LSB
@@ -180,4 +181,24 @@ let boost_margin_v = vccd - boost_max_v
 let stress_max_v = max(stress_vgs_max_v, stress_vgd_max_v)
 let stress_margin_v = vccd - stress_max_v
 print stress_vgs_max_v stress_vgd_max_v boost_margin_v stress_margin_v
+
+* late decisions: latch firings after reset release whose inner outputs are
+* not half the supply apart when the latch clock falls
+let fired = (v(xadc.clk_cmp) gt threshold)*(time ge t_release)
+let points = length(fired)
+let clock_change = fired[1,points-1] - fired[0,points-2]
+let firings = floor(mean(clock_change lt 0)*(points - 1) + 0.5)
+let half_supply = v(vdda)[points - 1]/2
+let latch_separation = v(xadc.xafe.xcmp.xlatch.op) - v(xadc.xafe.xcmp.xlatch.on)
+let late_decisions = 0
+let firing = 1
+while firing le firings
+  meas tran t_latch_fall when v(xadc.clk_cmp)=$&threshold fall=$&firing td=$&t_release > /dev/null
+  meas tran latch_apart_v find latch_separation at=$&t_latch_fall > /dev/null
+  if abs(latch_apart_v) lt half_supply
+    let late_decisions = late_decisions + 1
+  end
+  let firing = firing + 1
+end
+print firings late_decisions
 .endc
