@@ -130,10 +130,10 @@ top switch leaves -1.05 mV on top at the sampling instant (an offset of
 about 0.7 LSB, not stored, since storage ends on the same edge), the
 latch input saturates near ±0.88 V in the first bit cycles and recovers
 within a quarter clock, and the last residue on top is -0.49 mV. The
-latch decides in 3.4 ns from a saturated input, 10 ns from 127 mV and
-17 ns from 27 mV (0.35 LSB at the input): its regeneration time constant
-is about 4.3 ns, so an input below about 0.01 LSB does not resolve within
-the half clock (listed in `signoff/pending`).
+latch has since been resized for speed. It now puts its outputs half a
+supply apart 2.9 ns after its clock from 0.1 mV at its pins (comparator
+bench, tt, schematic; 3.1 ns at ss_cold), and the dc bench counts no late
+decision at tt or ss_cold.
 
 ## Tools
 
