@@ -53,6 +53,7 @@ bp_b = bottom_plate(WB)
 
 # driver unit widths (um), L = 0.15 except the msb pull-downs
 MSB_NMOS_L = 0.5
+MSB_PMOS_W = 5.0
 WP_UNIT = 2.0
 WN_UNIT = 1.0
 WS_UNIT = 0.5
@@ -181,12 +182,12 @@ def drv():
     x = 0
     for bit, count in [("9", 16), ("8", 8), ("7", 4), ("6", 2), ("5", 1), ("d", 1)]:
         out = "b" + bit
-        sheet.device("sky130_fd_pr/pfet_01v8.sym", x, 0, mos("p", f"Mp{bit}", WP_UNIT * count, count), PMOS_PINS,
+        sheet.device("sky130_fd_pr/pfet_01v8.sym", x, 0, mos("p", f"Mp{bit}", MSB_PMOS_W * count, count), PMOS_PINS,
                      {"D": out, "G": "pg" + bit, "S": "vref", "B": "vref"},
-                     f"{count} x {WP_UNIT:g} um, one rc per bit, settles in 6 ns at ss")
+                     f"{count} x {MSB_PMOS_W:g} um, rise matched to the fall at ss_cold and tt, one rc per bit")
         sheet.device("sky130_fd_pr/nfet_01v8.sym", x, 200, mos("n", f"Mn{bit}", WN_UNIT * count, count, MSB_NMOS_L), NMOS_PINS,
                      {"D": out, "G": "ng" + bit, "S": "vss", "B": "vss"},
-                     f"{count} x {WN_UNIT:g} um, {MSB_NMOS_L:g} long so plates fall no faster than b9 rises, to keep top above ground at engagement")
+                     f"{count} x {WN_UNIT:g} um, {MSB_NMOS_L:g} long, fall no faster than the rise so top and the held plates dip least")
         x += 300
 
     sheet.text(-200, 420, "lsb and termination inverters")
