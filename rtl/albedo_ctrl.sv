@@ -180,7 +180,9 @@ module albedo_ctrl (
                                       logic [4:0] trial, logic done, logic low);
     phase_t     c;
     logic [4:0] h;
+    logic [9:0] plates;
     logic       drive;
+    logic       park;
 
     h = {k[3:0], low};
 
@@ -197,6 +199,7 @@ module albedo_ctrl (
     c.tg = {t, 1'b1};
     c.eoc = done;
     drive = 1'b0;
+    park = 1'b0;
 
     case (m)
       Wait, Slot: begin
@@ -218,28 +221,24 @@ module albedo_ctrl (
         end
       end
 
+      // After the last decision the DAC is parked at mid-scale with the top
+      // switch closed, so that the plates and top step by about vin - vcm
+      // when the TGs close. The drivers let go half a clock before tracking.
       Convert: begin
         c.trk = (h <= 5'd8);
         c.bst = (h >= 5'd3 && h <= 5'd8);
-        c.rtop = (h <= 5'd7) || (h == 5'd31);
+        c.rtop = (h <= 5'd7) || (h >= 5'd30);
         c.rlsb = c.rtop;
         c.oos = c.rtop;
         c.clk_cmp = low && k >= 5'd5 && k <= 5'd14;
         drive = (h >= 5'd10 && h <= 5'd30);
-        if (!drive) begin
-          c.pg = 6'b111111;
-          c.ng = 6'b000000;
-        end
+        if (h == 5'd30) park = 1'b1;
       end
 
       TestEntry: begin
         c.trk = (h == 5'd0 && k == 5'd0);
         c.bst = c.trk;
         drive = (k != 5'd0);
-        if (!drive) begin
-          c.pg = 6'b111111;
-          c.ng = 6'b000000;
-        end
       end
 
       TestHold: begin
@@ -249,21 +248,25 @@ module albedo_ctrl (
         drive = 1'b1;
       end
 
+      // parked as at the end of a conversion, then floating
       Release: begin
-        // plates float half a clock before tracking starts
-        if (low) begin
-          c.pg = 6'b111111;
-          c.ng = 6'b000000;
-        end
+        drive = !low;
+        park  = 1'b1;
       end
 
       default: ;
     endcase
 
+    if (park) plates = 10'b10_0000_0000;
+    else plates = code;
+
     if (drive) begin
-      c.pg = {~code[9:5], 1'b1};
-      c.ng = {~code[9:5], 1'b1};
-      c.lb = {~code[4:0], 1'b1};
+      c.pg = {~plates[9:5], 1'b1};
+      c.ng = {~plates[9:5], 1'b1};
+      c.lb = {~plates[4:0], 1'b1};
+    end else if (m == Convert || m == TestEntry || m == Release) begin
+      c.pg = 6'b111111;
+      c.ng = 6'b000000;
     end
 
     return c;
@@ -274,7 +277,11 @@ module albedo_ctrl (
   // free of glitches.
   phase_t want_high, want_low, rise_q, fall_q, ctl;
 
-  assign want_high = controls(mode_next, count_next, sar_next, trim_next, trim_next, fresh, 1'b0);
+  // A rejected trial bit stays grounded until the falling edge, when lsbtop has
+  // been reset, because a trim plate let go with lsbtop high ends up about a
+  // volt below ground once lsbtop returns to zero.
+  assign want_high = controls(mode_next, count_next, sar_next, trim_next | trim_reg, trim_next | trim_reg,
+                              fresh, 1'b0);
   assign want_low  = controls(mode, count, sar, trim_reg, trim_reg, fresh, 1'b1);
 
   // same as the wait state: plates at ground except b5, resets on, trim trial 10000
