@@ -49,6 +49,8 @@ save v(eoc) v(ready) v(rst_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dou
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vdda) i(vrefsrc) i(vcmsrc) v(vref_src) v(vcm_src) v(vdda)
 save v(vin) v(vcm) v(xadc.xafe.xsampler.ng) v(xadc.xafe.xsampler.trkb) v(xadc.bst)
 save v(xadc.xafe.b9) v(xadc.xafe.b8) v(xadc.xafe.b7) v(xadc.xafe.b6) v(xadc.xafe.b5) v(xadc.xafe.bd)
+save v(xadc.xafe.l4) v(xadc.xafe.l3) v(xadc.xafe.l2) v(xadc.xafe.l1) v(xadc.xafe.l0) v(xadc.xafe.lt)
+save v(xadc.xafe.t4) v(xadc.xafe.t3) v(xadc.xafe.t2) v(xadc.xafe.t1) v(xadc.xafe.t0) v(xadc.xafe.th)
 save v(xadc.xafe.xcmp.latp) v(xadc.xafe.xcmp.latn)
 save v(xadc.xafe.top) v(xadc.xafe.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
 tran 0.2n $&tstop
@@ -103,6 +105,19 @@ meas tran top_min_v min v(xadc.xafe.top) from=$&power_start to=$&power_stop
 meas tran top_max_v max v(xadc.xafe.top) from=$&power_start to=$&power_stop
 meas tran lsbtop_min_v min v(xadc.xafe.lsbtop) from=$&power_start to=$&power_stop
 meas tran lsbtop_max_v max v(xadc.xafe.lsbtop) from=$&power_start to=$&power_stop
+
+* driver outputs, and top and the msb plates inside ground and vdda, after reset release
+let released = time ge t_release
+let plate_min_v = vccd
+foreach plate b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th
+  let plate_min_v = min(plate_min_v, vecmin(v(xadc.xafe.$plate) + (1 - released)*vccd))
+end
+let node_margin_v = vccd
+foreach node top b9 b8 b7 b6 b5 bd
+  let inside = min(v(xadc.xafe.$node), v(vdda) - v(xadc.xafe.$node))
+  let node_margin_v = min(node_margin_v, vecmin(inside + (1 - released)*vccd))
+end
+print plate_min_v node_margin_v
 
 * phase order of the second conversion at the block pins
 let second = tsample + 16*tclk - 2*tclk
