@@ -139,3 +139,94 @@ start of tracking and at bit updates, is one open item under the
 switch_stress row; holding every plate at one level before tracking starts
 is the next thing to try, with the top switch closed first so that top does
 not follow the plates down.
+
+Plates below ground: matched edges and a parked DAC
+---------------------------------------------------
+
+This is the third try on the switch_stress row. The MSB pull-ups were 2 µm
+a unit at 0.15 µm. On the DAC and drivers alone with the kit buffers (a
+code walk 512, 256, 128 and on, a deck outside the project) b9 fell in
+1.4 ns (10 to 90 %) while b8 rose in 3.8 ns at ss_cold, and the held plates
+reached -0.27 V. The pull-ups are now 5 µm a unit. The same deck gives a
+fall of 1.4, 1.1 and 0.9 ns against a rise of 1.9, 1.3 and 1.0 ns at
+ss_cold, tt and ff_hot, the held plates at -0.16 to -0.18 V and top at most
+1.56 V at that update, and top no lower than 0.10 V when the drivers engage
+on a 1.4 V sample (it was -0.10 V).
+
+The controller now parks the DAC at 512 with the top switch, the lsbtop
+reset and offset storage closed on the edge of the last decision, lets the
+drivers go on the falling edge and closes the TGs on the next rising edge,
+so tracking starts from plates at 0 and vref with top at vcm. The path from
+calibration or test mode into the first conversion parks the same way.
+
+dc bench, schematic, after both changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stress_margin_v
+     - -0.185
+     - -0.168
+     - -0.188
+   * - node_margin_v
+     - -0.186
+     - -0.171
+     - -0.190
+   * - top_min_v, top_max_v
+     - 0.105, 1.546
+     - 0.110, 1.552
+     - 0.101, 1.567
+   * - bitcycle_residue_lsb
+     - 0.024
+     - 0.039
+     - 0.026
+   * - worst_err_lsb
+     - 1.23
+     - 0.97
+     - 1.23
+
+Before, the margins were -0.29 to -0.34 V and top reached 1.84 V at the
+start of tracking at ss_cold. The row still misses. Because vdda equals
+vccd at every corner and the off PMOS switches have their gates at vdda,
+stress_margin_v is the lowest plate voltage, so the row needs every plate
+at or above ground at every instant. At a decision of 0 the code sets a
+net fall of top (8 Cu of 1.5 V over about 34 Cu, 0.36 V, at the b9 update
+of a 0.1 V sample), and a plate held at ground through its pull-down goes
+below ground by its time constant times the slope of top. With matched
+edges the held plates have the same time constant as the switching ones
+and follow about 45 % of the step. To stay within 1 mV of ground with a
+0.4 ns hold time constant the step would have to take about 150 ns, longer
+than the half clock. Three variants on the same deck did no better:
+
+- series gate resistance on both gates: -0.11 to -0.14 V, but the NMOS
+  turns on early in its gate ramp and the PMOS late, the fall led by 2.5
+  to 4.4 ns and the top residue 10 ns after the update grew to tens of LSB
+  at ss_cold; with more resistance on the NMOS gate the rise led and top
+  reached 1.84 to 1.99 V;
+- predrivers on vref for both gates: the rise led by about 1 ns and top
+  reached 1.61 to 1.77 V;
+- lvt pull-ups at 0.35 µm: the same -0.17 V.
+
+What is left is a switching order in which top never falls while a plate is
+held at ground, or a lower off level for the PMOS switch gates. Neither was
+tried. The best figure is -0.168 V at ss_cold and -0.188 V over the three
+corners.
+
+Trim plates below ground in the weighing
+----------------------------------------
+
+The dc bench's plate_min_v, over every driver output, read -0.98 V at
+ss_cold (schematic) while the MSB plates stayed above -0.17 V. A rejected
+trial bit opened its switch on the decision edge, when the LSB array was
+still at vref and lsbtop near 1 V, so its floating plate went a volt below
+ground once lsbtop was reset. The controller now keeps a rejected bit
+grounded until the falling edge, after half a clock of lsbtop reset, and
+plate_min_v rose to -0.48 V at ss_cold and -0.57 V at tt. The rest is the
+trial plate on its own decision edge: the LSB array falls from vref and
+lsbtop with it, and the plate, held only by its trim switch, follows to
+-0.47 to -0.56 V for each trim bit (a run of the tt dc deck to the end of
+calibration with the trim plates saved). Not fixed yet.

@@ -57,7 +57,8 @@ OPEN.
 | tracking_full_step, 1.5 V step (own) | ≤ 0.1 LSB | 2.2e-7 | 2.0e-7 | 1.0e-6 | sampler bench, schematic |
 | sampler_ron_flatness (own) | ≤ 100 Ω | 7.9 | 10.6 | 10.5 | sampler bench, schematic |
 | boost_stress, margin below vccd (own) | ≥ 0 V | 0.055 | 0.049 | 0.066 | dc bench, schematic |
-| switch_stress, margin below vccd (own) | ≥ 0 V | -0.293 | -0.342 | -0.297 | dc bench, schematic; open |
+| switch_stress, margin below vccd (own) | ≥ 0 V | -0.185 | -0.168 | -0.188 | dc bench, schematic; open |
+| node_range, top and MSB plates inside 0 and vdda (own) | ≥ 0 V | -0.186 | -0.171 | -0.190 | dc bench, schematic; open |
 | offset_after_storage, 3σ of 10 samples (own, stretch) | ≤ 0.15 LSB | 0.182 | | | offset bench, schematic; missed |
 
 Other figures the same run printed: on-resistance of the input switches 55
@@ -65,8 +66,18 @@ to 66 Ω from 0 to 1.5 V at every corner; top within 2.8, 8.1 and 2.2 mV of
 vcm at 15 µA (tt, ss_cold, ff_hot); bit-cycle residue at the latch input
 0.026, 0.043 and 0.025 LSB; top between 0.012 and 1.50 V while converting
 at tt, but down to -0.10 V at ss_cold for under a nanosecond when the
-drivers engage on a 1.4 V sample (listed in `signoff/pending`); lsbtop
-between -0.04 and 1.25 V in every run.
+drivers engage on a 1.4 V sample; lsbtop between -0.04 and 1.25 V in every
+run.
+
+The switch_stress and node_range rows, the parked DAC and the MSB pull-ups
+of 5 µm a unit are newer than that run. Their figures come from dc bench
+runs at each corner and a dc2m run at tt (schematic): top between 0.105
+and 1.546 V at tt, 0.110 and 1.552 V at ss_cold, 0.101 and 1.567 V at
+ff_hot; bit-cycle residue 0.024, 0.039 and 0.026 LSB; dc_codes 1.23, 0.97
+and 1.23 LSB; analog power 190.2 µW at tt and 261.5 µW at ff_hot (not
+bound); phase_order 31.2 ns at every corner; dc_codes_2msps 1.03 LSB with a
+bit-cycle residue of 0.47 LSB at 32 MHz. The lowest driver output
+(plate_min_v) is a trim plate in calibration, -0.48 to -0.57 V.
 
 CPU time: one whole-circuit dc run at tt (about 9 µs of transient with the
 co-simulated controller) takes 3.8 minutes of CPU time (`make bench`, 228 s), and the whole sign-off
@@ -101,7 +112,13 @@ transmission gates open half a clock later and the drivers engage half a clock
 after that with the code 512. Ten bit cycles follow, each with the DAC
 updated on a rising edge, the latch fired on the falling edge and the decision
 taken on the next rising edge. dout changes on the sixteenth clock and eoc
-rises half a clock later.
+rises half a clock later. On the edge of the last decision the DAC is
+parked at 512 with the top switch, the lsbtop reset and offset storage
+closed, the drivers let go on the falling edge, and the next tracking
+starts on the rising edge after it. Top therefore steps by about
+vin - vcm when the TGs close, whatever the previous code. The controller
+parks the DAC the same way for one clock on its way from calibration or
+test mode into the first conversion.
 
 After reset release the controller waits 24 clocks and then searches the trim
 code in five slots of four clocks, one for each trim bit from the MSB. In a
@@ -110,7 +127,8 @@ lsbtop are reset and the comparator stores its offset. The resets open half a
 clock before storage ends, so that their charge is stored. On the next rising
 edge b5 falls to ground and the LSB array rises to vref, the latch fires on
 the falling edge, and on the following rising edge the trial bit is kept if
-top is above vcm. The half-step capacitor floats during the search and is
+top is above vcm. A rejected trial bit keeps its plate grounded until the
+falling edge after the decision, when lsbtop has been reset. The half-step capacitor floats during the search and is
 grounded otherwise, so the search rounds instead of truncating. ready rises
 46 clocks after reset release.
 
