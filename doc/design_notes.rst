@@ -326,6 +326,17 @@ held at ground, or a lower off level for the PMOS switch gates. Neither was
 tried. The best figure is -0.168 V at ss_cold and -0.188 V over the three
 corners.
 
+The waveforms of one dc run at ss_cold with the DAC drawn and extracted
+were read afterwards (top, the MSB plates, the latch input and outputs and
+the phases, over the 1.4 V and the following 0.1 V conversion). They place
+the lowest MSB plates at three kinds of edge, not at the bit updates alone:
+the park edge after the last decision, where every plate moves at once
+(the dummy plate at -0.16 V), the bit updates (b7 at -0.15 V at the b8
+update of the 0.1 V sample) and the start of tracking, where b9 falls from
+vref toward the input and top follows it down to 0.44 V (b8 at -0.13 V).
+Top itself stays between 0.12 and 1.52 V after reset release, and tracking
+now lifts it to 1.21 V at most, against 1.84 V before.
+
 Trim plates below ground in the weighing
 ----------------------------------------
 

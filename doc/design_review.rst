@@ -146,3 +146,112 @@ Second review
        every plate stays below vccd); switch_stress row (every sampler
        input switch), open: the drivers pull held plates below ground at a
        bit update (design notes, Plates pulled below ground at a bit update)
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed on its netlists, a sign-off table and
+the dc bench's waveforms at ss_cold, and the work for the drawn DAC and the
+model was read against it. Figures are from the sign-off run of both
+configurations on the circuit with the DAC drawn (carry, dc, sine and dc2m on
+the extracted DAC, the other blocks schematic), from `make crossings` and
+from `make carry-mc` (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - medium
+     - The StrongARM took 21.8 ns at ss_cold from 0.22 mV at its input, a
+       regeneration time constant near 2.8 ns, against 15.6 ns of clock high
+       phase at 32 MHz.
+     - Tail 1/0.15 µm, regenerative NMOS 2/0.15 µm and lvt PMOS 2/0.35 µm,
+       followers 16/1 µm. The followers also carried most of the latch
+       offset.
+     - latch_decision_time row (cmp bench): 2.90, 3.07 and 2.97 ns at tt,
+       ss_cold and ff_hot, 2.73 to 3.50 ns at the crossings; late_decisions
+       is 0 of 55 firings in the dc bench at every corner; offset after
+       storage 0.096 LSB (3σ of 10 samples, tt)
+   * - F2
+     - high
+     - Unequal MSB driver edges at a bit update pull top from 1.50 to
+       0.79 V and the held plates to -0.28 V at ss_cold.
+     - MSB pull-ups at 5 µm a unit, so rise and fall match (1.9 and 1.4 ns
+       at ss_cold). The new bit never rises first (W4).
+     - switch_stress row, still missed at -0.16 to -0.19 V and kept open
+       after three recorded tries (design notes, Plates below ground:
+       matched edges and a parked DAC); node_range row, missed for the same
+       cause
+   * - F3
+     - medium
+     - Top dipped to -0.10 V at ss_cold when the drivers engaged on a 1.4 V
+       sample.
+     - Matched edges, as F2.
+     - dc bench top_min_v: 0.10 to 0.11 V at every corner
+   * - F4
+     - medium
+     - The noise row held the chain at the decision only.
+     - The noise bench prints the chain's noise, the noise stored on both
+       pairs of storage capacitors at the end of storage (referred through
+       A1 and A1·A2), and their root-sum-square as vin_rms_lsb. The DAC's
+       kT/C is printed apart as dac_ktc_lsb.
+     - comparator_noise row: 0.065 to 0.097 LSB rms over the three corners,
+       0.063 to 0.099 at the crossings
+   * - F5
+     - medium
+     - A code file cut inside its last line read as good, and a flat record
+       fitted an amplitude of 0 and passed.
+     - A code file must end with a newline, and a fit below 1 LSB of
+       amplitude fails.
+     - unit tests with the cases sine16_cut.txt and flat16.txt
+   * - F6
+     - low
+     - A design bench named a machine path for the kit.
+     - Every bench takes the kit from PDK_ROOT.
+     - reading the benches (no project file names a kit path)
+   * - F7
+     - high
+     - At the start of tracking the plates stepped from the last code to the
+       input while only the top switch held top, which reached 1.84 V at
+       ss_cold.
+     - After the last decision the DAC is parked at 512 with the top switch,
+       the lsbtop reset and storage closed, and the drivers let go half a
+       clock before the TGs close. The path from calibration or test mode
+       parks the same way.
+     - node_range row (top and the MSB plates inside 0 and vdda, dc bench);
+       top_max_v 1.55 to 1.57 V
+   * - W1
+     - high
+     - The drawn DAC's schematic held 21 ideal wire loads, and its bridge was
+       sized from an estimated parasitic.
+     - The schematic holds kit devices only. The bridge length is kept in
+       one sizes file that the schematic generator and the layout script
+       read, set from the extracted parasitic of lsbtop (291.5 fF).
+     - albedo_cdac LVS and DRC (signoff/albedo_cdac.toml); carry_step_dac
+       row
+   * - W2
+     - medium
+     - A model that multiplies a noise row which already holds the stored
+       term by √2 again overstates its noise.
+     - The row is vin_rms_lsb with the stored term in it, and the model is
+       to take it as printed.
+     - comparator_noise row; the model's parameter list is not built yet
+   * - W4
+     - high
+     - Letting the new bit rise before the old falls lifts top toward
+       1.83 V at ss_cold.
+     - Matched edges instead, as F2.
+     - node_range row; dc bench top_max_v
+   * - W5
+     - medium
+     - A mismatch run and DAC crossings on the schematic describe a netlist
+       that the drawing replaces.
+     - Both are run on the extracted DAC.
+     - make carry-mc (50 samples at tt) and make crossings (cdac bench at
+       four crossings), doc/crossings.rst

@@ -29,61 +29,73 @@ SystemVerilog.
 
 ## Results
 
-All figures below come from one `signoff run signoff/albedo.toml` of
-2026-12-24 on the schematics (xschem netlists with junction areas and
-estimated wire loads; no layout is drawn yet), with the controller
-co-simulated from its RTL. The corners are those of the specification: tt
-(1.8 V, 27 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C).
-Mismatch rows use 10 fixed-seed samples at tt. Rows on the real-number
-model, the controller's logic bench and its layout flow are not built yet
-and are listed in `signoff/pending`; the verdict of that run is SIGNOFF
-OPEN.
+All figures below come from one `signoff run` of each configuration on
+2026-12-25 (`signoff/albedo_cdac.toml`, then `signoff/albedo.toml`), with
+the controller co-simulated from its RTL. The split DAC is drawn in Magic and
+simulated as extracted (capacitance only) in the carry, dc, sine and dc2m
+benches and in the cdac bench. The sampler, drivers, bias, preamplifiers
+and latch are still schematics (xschem netlists with junction areas and
+estimated wire loads), and so is the comparator-only bench. The source
+column says which. The corners are those of the specification: tt (1.8 V,
+27 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C). Mismatch rows
+use 10 fixed-seed samples at tt. Rows on the real-number model, the
+controller's logic bench and its layout flow are not built yet and are
+listed in `signoff/pending`. The drawn DAC signs off (SIGNOFF PASS), and
+the converter ends SIGNOFF OPEN.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| carry_step (worst carry error after calibration) | ≤ 0.5 LSB | 0.130 | 0.054 | 0.048 | carry bench, schematic |
-| carry_step_mismatch (10 samples) | ≤ 0.5 LSB | worst 0.354 | | | carry bench, schematic |
-| trim code found | | 15 | 15 | 16 | carry bench, schematic |
-| dc_codes (0.1, 1.4, 0.1, 0.55, 0.95 V) | ≤ 2 LSB | 1.03 | 0.77 | 1.23 | dc bench, schematic |
-| cal_time | ≤ 4 µs | 2.858 | 2.858 | 2.858 | dc bench, schematic |
-| analog_power (vdda, vref, vcm) | ≤ 250 µW at tt | 186.6 | 141.7 | 258.3 (not bound) | dc bench, schematic |
-| sine_tt (16 conversions, 0.49 MHz) | ≤ 2 LSB | 0.514 | | | sine bench, schematic |
-| comparator_noise (estimate from .noise) | ≤ 0.3 LSB rms | 0.070 | 0.057 | 0.080 | noise bench, schematic |
-| stage-1 tail margin | | 118 mV | 87 mV | 135 mV | noise bench, schematic |
+| carry_step (worst carry error after calibration) | ≤ 0.5 LSB | 0.131 | 0.123 | 0.121 | carry bench, extracted DAC |
+| carry_step_mismatch (10 samples) | ≤ 0.5 LSB | worst 0.278 | | | carry bench, extracted DAC |
+| trim code found | | 15 | 15 | 15 | carry bench, extracted DAC |
+| carry_step_dac (DAC and drivers alone) | ≤ 0.5 LSB | 0.116 | 0.128 | 0.122 | cdac bench, extracted DAC, trim code 16 |
+| dc_codes (0.1, 1.4, 0.1, 0.55, 0.95 V) | ≤ 2 LSB | 1.23 | 0.77 | 1.23 | dc bench, extracted DAC |
+| cal_time | ≤ 4 µs | 2.858 | 2.858 | 2.858 | dc bench, extracted DAC |
+| analog_power (vdda, vref, vcm) | ≤ 250 µW at tt | 192.1 | 147.8 | 263.3 (not bound) | dc bench, extracted DAC |
+| sine_tt (16 conversions, 0.49 MHz) | ≤ 2 LSB | 0.358 | | | sine bench, extracted DAC |
+| comparator_noise (estimate from .noise) | ≤ 0.3 LSB rms | 0.082 | 0.065 | 0.097 | noise bench, schematic |
 | bias_startup | ≤ 2 µs | 1.017 | 1.031 | 1.010 | startup bench, schematic |
-| dc_codes_2msps (stretch) | ≤ 2 LSB | 1.03 | | | dc2m bench, schematic |
-| phase_order (own) | ≥ 10 ns | 31.2 | 31.2 | 31.2 | dc bench, schematic |
-| calibration_reset_before_storage (own) | ≥ 30 ns | 31.2 | 31.2 | 31.2 | dc bench, schematic |
+| dc_codes_2msps (stretch) | ≤ 2 LSB | 1.23 | | | dc2m bench, extracted DAC |
+| phase_order (own) | ≥ 10 ns | 31.2 | 31.2 | 31.2 | dc bench, extracted DAC |
+| calibration_reset_before_storage (own) | ≥ 30 ns | 31.2 | 31.2 | 31.2 | dc bench, extracted DAC |
 | tracking_full_step, 1.5 V step (own) | ≤ 0.1 LSB | 2.2e-7 | 2.0e-7 | 1.0e-6 | sampler bench, schematic |
 | sampler_ron_flatness (own) | ≤ 100 Ω | 7.9 | 10.6 | 10.5 | sampler bench, schematic |
-| boost_stress, margin below vccd (own) | ≥ 0 V | 0.055 | 0.049 | 0.066 | dc bench, schematic |
-| switch_stress, margin below vccd (own) | ≥ 0 V | -0.185 | -0.168 | -0.188 | dc bench, schematic; open |
-| node_range, top and MSB plates inside 0 and vdda (own) | ≥ 0 V | -0.186 | -0.171 | -0.190 | dc bench, schematic; open |
-| offset_after_storage, 3σ of 10 samples (own, stretch) | ≤ 0.15 LSB | 0.182 | | | offset bench, schematic; missed |
+| boost_stress, margin below vccd (own) | ≥ 0 V | 0.059 | 0.052 | 0.072 | dc bench, extracted DAC |
+| switch_stress, margin below vccd (own) | ≥ 0 V | -0.181 | -0.162 | -0.186 | dc bench, extracted DAC; open |
+| node_range, top and MSB plates inside 0 and vdda (own) | ≥ 0 V | -0.182 | -0.163 | -0.187 | dc bench, extracted DAC; open |
+| latch_decision_time, ±0.1 mV at the latch (own) | ≤ 10 ns | 2.90 | 3.07 | 2.97 | cmp bench, schematic |
+| offset_after_storage, 3σ of 10 samples (own, stretch) | ≤ 0.15 LSB | 0.096 | | | offset bench, schematic |
 
-Other figures the same run printed: on-resistance of the input switches 55
-to 66 Ω from 0 to 1.5 V at every corner; top within 2.8, 8.1 and 2.2 mV of
-vcm at 15 µA (tt, ss_cold, ff_hot); bit-cycle residue at the latch input
-0.026, 0.043 and 0.025 LSB; top between 0.012 and 1.50 V while converting
-at tt, but down to -0.10 V at ss_cold for under a nanosecond when the
-drivers engage on a 1.4 V sample; lsbtop between -0.04 and 1.25 V in every
-run.
+Other figures the same run printed:
 
-The switch_stress and node_range rows, the parked DAC and the MSB pull-ups
-of 5 µm a unit are newer than that run. Their figures come from dc bench
-runs at each corner and a dc2m run at tt (schematic): top between 0.105
-and 1.546 V at tt, 0.110 and 1.552 V at ss_cold, 0.101 and 1.567 V at
-ff_hot; bit-cycle residue 0.024, 0.039 and 0.026 LSB; dc_codes 1.23, 0.97
-and 1.23 LSB; analog power 190.2 µW at tt and 261.5 µW at ff_hot (not
-bound); phase_order 31.2 ns at every corner; dc_codes_2msps 1.03 LSB with a
-bit-cycle residue of 0.47 LSB at 32 MHz. The lowest driver output
-(plate_min_v) is a trim plate in calibration, -0.48 to -0.57 V.
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| comparator noise: chain at the decision, LSB rms | 0.067 | 0.054 | 0.077 | noise bench, schematic |
+| comparator noise: stored at the end of storage, LSB rms | 0.047 | 0.036 | 0.059 | noise bench, schematic |
+| DAC kT/C on 6.7 pF, LSB rms (not in the comparator row) | 0.017 | 0.015 | 0.019 | noise bench, calculated |
+| stage-1 tail margin, mV | 118 | 87 | 135 | noise bench, schematic |
+| top within this of vcm at 15 µA, mV | 2.8 | 8.1 | 2.2 | sampler bench, schematic |
+| bit-cycle residue at the latch input, LSB | 0.033 | 0.041 | 0.009 | dc bench, extracted DAC |
+| late latch decisions of 55 firings | 0 | 0 | 0 | dc bench, extracted DAC |
+| top while converting, V | 0.120 to 1.511 | 0.122 to 1.522 | 0.118 to 1.530 | dc bench, extracted DAC |
+| lsbtop while converting, V | -0.036 to 1.136 | -0.043 to 1.139 | -0.038 to 1.132 | dc bench, extracted DAC |
+| lowest driver output (a trim plate in calibration), V | -0.52 | -0.43 | -0.53 | dc bench, extracted DAC; open |
+| power of vdda, vref, µW | 164.0, 28.1 | 116.2, 31.5 | 238.3, 25.0 | dc bench, extracted DAC |
 
-CPU time: one whole-circuit dc run at tt (about 9 µs of transient with the
-co-simulated controller) takes 3.8 minutes of CPU time (`make bench`, 228 s), and the whole sign-off
-run took 73 minutes of CPU time (15.9 minutes on 8 cores). The whole CI run,
-from a clean clone with an empty HOME (`bash .ci/run`), took 75 minutes of CPU
-time (16.9 minutes on 8 cores) and ended SIGNOFF OPEN.
+At 32 MHz (dc2m bench, tt, extracted DAC) the bit-cycle residue is 0.60 LSB,
+against the 0.25 LSB budget, and is listed in `signoff/pending`. The drawn
+DAC measures 27,685 µm² (LVS figure of albedo_cdac, not binding). The
+extracted parasitic of lsbtop while weighing at trim code 16 is 291.5 fF,
+and the bridge is drawn at 10 by 12.385 µm (255.1 fF) so that code 16 stays
+the centre. The planted faults are caught: the bias start-up branch left
+unconnected fails bias_startup at every corner (settle_us 3.9 µs), and the
+bridge drawn at its ideal value fails LVS of the drawn DAC.
+
+Short block benches at the crossings of the specification's ranges, the
+extracted DAC at those crossings and a 50-sample carry run are outside CI
+(`make crossings`, `make carry-mc`). Their results are in doc/crossings.rst.
+
+CPU_TIME_PARAGRAPH
 
 ## Ports
 
@@ -153,6 +165,28 @@ supply apart 2.9 ns after its clock from 0.1 mV at its pins (comparator
 bench, tt, schematic; 3.1 ns at ss_cold), and the dc bench counts no late
 decision at tt or ss_cold.
 
+### Waveforms at ss_cold, extracted DAC
+
+These were read from a dc run at ss_cold with the DAC extracted (the deck of
+the sign-off run with top, lsbtop, the MSB plates, the latch input and inner
+outputs and the phases written out), over the conversion of 1.4 V (code
+956) and the conversion of 0.1 V that follows it. Tracking of 1.4 V starts
+from the parked code 512 with top at vcm, and top rises to 1.21 V before the
+top switch brings it back (it reached 1.84 V before the DAC was parked). The
+plates held at ground dip to -0.06 V as tracking starts. At the sampling
+instant top is 2.9 mV below vcm, the charge of the top switch. When the
+drivers engage, top steps to 0.14 V and stays there, and in the ten bit
+cycles that follow the latch input saturates near ±0.75 V while the residue on
+top falls as 417, 176, 56, 3.6, 26, 11, 3.9, 0.10, 1.8 and 0.84 LSB, and
+the latch decides in 0.5 ns from a saturated input and in 2.4 ns from
+0.10 LSB on top (8 mV at its input). lsbtop stays between -0.04 and 1.14 V.
+In the 0.1 V conversion top starts at 1.37 V and the residue falls to
+0.25 LSB at the last bit. The MSB plates go lowest at three edges: the park
+edge after the last decision (the dummy at -0.16 V), the bit updates (b7 at
+-0.15 V at the b8 update) and the start of tracking after 1.4 V (b8 at
+-0.13 V, while b9 falls from vref toward the input and pulls top down to
+0.44 V). These are the open switch_stress and node_range rows.
+
 ## Tools
 
 The project needs these tools on the PATH: ngspice 45 (with d_cosim and its
@@ -186,6 +220,6 @@ pytest, netlist the schematics into `build/xschem`, draw the split DAC into
 | rtl/ | albedo_ctrl and its d_cosim wrapper |
 | benches/ | one ngspice deck a bench |
 | adcmeas/ | sine fit and code-file reader (Python) |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the limits copy and the open list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the crossing and mismatch runs, and the layout picture with its generator |
