@@ -1,9 +1,9 @@
 """Writes benches/cdac_controls.spice, the driver inputs of the cdac bench (generated file)."""
 from pathlib import Path
 
-codes = [0, 1023]
-for step in range(1, 32):
-    codes += [32 * step - 1, 32 * step, 32 * step - 1]
+from make_carry_codes import carry_codes
+
+codes = carry_codes()
 
 # plate levels (1 = vref) before tcode and in each code slot after it, while
 # weighing (mode 0) and in the carry run (mode 1)
