@@ -132,3 +132,37 @@ across an input switch is 1.73 V there and 2.07 V at ss_cold_high (vccd
 1.98 V). These are printed figures of the bench, not rows. In the converter the input moves
 at most 2.3 V/µs, and the dc bench holds the stress on the input switches
 (switch_stress, open) at the three corners.
+
+Carry step over 50 mismatch samples
+-----------------------------------
+
+``make carry-mc`` runs the carry bench (whole converter, extracted DAC, the
+other blocks schematic) over 50 fixed-seed mismatch samples at tt, the first
+ten being the samples of the carry_step_mismatch row. Results of the run of
+2026-12-25, the worst carry error after calibration over the 31 multiples
+of 32 of each sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - mean
+     - 0.180 LSB
+   * - sigma
+     - 0.042 LSB
+   * - worst (sample 42)
+     - 0.311 LSB
+   * - best
+     - 0.119 LSB
+   * - samples above 0.278 LSB, the worst of the first ten
+     - 3 of 50
+
+The search found trim code 15 in 39 samples and 16 in 11. At code 15 every
+carry error is negative (-0.12 to -0.31 LSB), and at code 16 the errors lie
+between -0.11 and +0.23 LSB. The two codes are about 0.22 LSB apart, and
+the balance of the weighing falls close to half-way between them, so about
+0.11 LSB of every sample is the rounding of the search and the rest is
+capacitor mismatch and the comparator's residual offset. The 10-sample row
+(0.278 LSB) is close to the spread of the 50 samples, which stay 0.19 LSB
+inside the specification's 0.5 LSB.
