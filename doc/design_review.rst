@@ -193,7 +193,7 @@ from `make carry-mc` (doc/crossings.rst).
      - Top dipped to -0.10 V at ss_cold when the drivers engaged on a 1.4 V
        sample.
      - Matched edges, as F2.
-     - dc bench top_min_v: 0.10 to 0.11 V at every corner
+     - dc bench top_min_v: 0.12 V at every corner (extracted DAC)
    * - F4
      - medium
      - The noise row held the chain at the decision only.
@@ -225,7 +225,7 @@ from `make carry-mc` (doc/crossings.rst).
        clock before the TGs close. The path from calibration or test mode
        parks the same way.
      - node_range row (top and the MSB plates inside 0 and vdda, dc bench);
-       top_max_v 1.55 to 1.57 V
+       top_max_v 1.51 to 1.53 V (extracted DAC)
    * - W1
      - high
      - The drawn DAC's schematic held 21 ideal wire loads, and its bridge was

@@ -95,7 +95,13 @@ Short block benches at the crossings of the specification's ranges, the
 extracted DAC at those crossings and a 50-sample carry run are outside CI
 (`make crossings`, `make carry-mc`). Their results are in doc/crossings.rst.
 
-CPU_TIME_PARAGRAPH
+CPU time: one whole-circuit dc run at tt (about 9 µs of transient with the
+co-simulated controller) takes about 4 minutes of CPU time (`make bench`).
+The whole CI run, from a clean clone with an empty HOME (`bash .ci/run`,
+both sign-off configurations), took 83 minutes of CPU time (18.1 minutes on
+8 cores) and ended SIGNOFF PASS for the drawn DAC and SIGNOFF OPEN for the
+converter, with the same figures as the table above. `make crossings` and
+`make carry-mc` take about 30 and 185 minutes of CPU time.
 
 ## Ports
 
