@@ -101,7 +101,7 @@ The whole CI run, from a clean clone with an empty HOME (`bash .ci/run`,
 both sign-off configurations), took 83 minutes of CPU time (18.1 minutes on
 8 cores) and ended SIGNOFF PASS for the drawn DAC and SIGNOFF OPEN for the
 converter, with the same figures as the table above. `make crossings` and
-`make carry-mc` take about 30 and 185 minutes of CPU time.
+`make carry-mc` took about 7 and 59 minutes on 3 cores (JOBS=3).
 
 ## Ports
 
