@@ -58,26 +58,8 @@ dowhile index < count
   let index = index + 1
 end
 
-* steps against the mean lsb from codes 0 and 1023
-let lsb = (held[1] - held[0])/1023
-let errors = vector(31)
-let step = 0
-dowhile step < 31
-  let below = held[2 + 3*step] + held[4 + 3*step]
-  let errors[step] = (held[3 + 3*step] - below/2)/lsb - 1
-  let step = step + 1
-end
-let worst_err_lsb = vecmax(abs(errors))
-let max_err_lsb = vecmax(errors)
-let min_err_lsb = vecmin(errors)
+source $ROOT/benches/carry_errors.ngs
 let lsb_uv = lsb*1e6
 print worst_err_lsb max_err_lsb min_err_lsb lsb_uv
-let step = 0
-dowhile step < 31
-  let multiple = 32*(step + 1)
-  let err = errors[step]
-  echo "err_lsb_$&multiple = $&err"
-  let step = step + 1
-end
 .endc
 .end

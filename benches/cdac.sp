@@ -125,16 +125,7 @@ dowhile index < count
   let held[index] = top[(140 + (index + 1)*40 - 1)*10]
   let index = index + 1
 end
-let lsb = (held[1] - held[0])/1023
-let errors = vector(31)
-let step = 0
-dowhile step < 31
-  let errors[step] = (held[3 + 3*step] - (held[2 + 3*step] + held[4 + 3*step])/2)/lsb - 1
-  let step = step + 1
-end
-let worst_err_lsb = vecmax(abs(errors))
-let max_err_lsb = vecmax(errors)
-let min_err_lsb = vecmin(errors)
+source $ROOT/benches/carry_errors.ngs
 
 * the weighing's error is -31/32 of its rise, with the half step floating
 let weigh16_err_lsb = -31/32*$rise16/lsb
@@ -155,12 +146,5 @@ echo "top_min_v = $&top_min_v"
 echo "top_max_v = $&top_max_v"
 echo "lsbtop_min_v = $&lsbtop_min_v"
 echo "lsbtop_max_v = $&lsbtop_max_v"
-let step = 0
-dowhile step < 31
-  let multiple = 32*(step + 1)
-  let err = errors[step]
-  echo "err_lsb_$&multiple = $&err"
-  let step = step + 1
-end
 .endc
 .end
