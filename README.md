@@ -98,7 +98,7 @@ extracted DAC at those crossings and a 50-sample carry run are outside CI
 CPU time: one whole-circuit dc run at tt (about 9 µs of transient with the
 co-simulated controller) takes about 4 minutes of CPU time (`make bench`).
 The whole CI run, from a clean clone with an empty HOME (`bash .ci/run`,
-both sign-off configurations), took 83 minutes of CPU time (18.1 minutes on
+both sign-off configurations), took 77 minutes of CPU time (16.7 minutes on
 8 cores) and ended SIGNOFF PASS for the drawn DAC and SIGNOFF OPEN for the
 converter, with the same figures as the table above. `make crossings` and
 `make carry-mc` took about 7 and 59 minutes on 3 cores (JOBS=3).
