@@ -225,7 +225,7 @@ pytest, netlist the schematics into `build/xschem`, draw the split DAC into
 | layout/ | the Magic Tcl script of albedo_cdac, the capacitor sizes that it shares with the schematic, and the bridge sizing script |
 | rtl/ | albedo_ctrl and its d_cosim wrapper |
 | benches/ | one ngspice deck a bench |
-| adcmeas/ | sine fit and code-file reader (Python) |
-| tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
+| adcmeas/ | code-file reader, sine fit, code density (DNL, INL) and spectrum (SNDR, SFDR, ENOB) in Python |
+| tests/ | unit tests, with their inputs in tests/cases, and the planted faults of the circuits, the layout and adcmeas in tests/faults |
 | signoff/ | the sign-off configuration, the limits copy and the open list |
 | doc/ | design review table, design notes, the crossing and mismatch runs, and the layout picture with its generator |
