@@ -6,13 +6,15 @@ VLNGGEN := $(shell dirname $$(command -v ngspice))/../share/ngspice/scripts/vlng
 CELLS := albedo_sampler albedo_cdac albedo_drv albedo_bias albedo_preamp albedo_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/albedo_ctrl_cosim.so
+MODEL := build/model/albedo_model
+MODEL_SOURCES := rtl/albedo_ctrl.sv model/albedo_afe_model.sv model/albedo_adc_model.sv model/albedo_model_tb.sv
 RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/albedo_cdac.gds
 
-.PHONY: all deps tools netlist cosim layout lint unit test signoff bench crossings carry-mc clean
+.PHONY: all deps tools netlist cosim model layout lint unit test signoff bench crossings carry-mc clean
 
-all: netlist cosim layout
+all: netlist cosim model layout
 
 deps: $(VENV)/installed
 
@@ -57,6 +59,16 @@ $(COSIM): $(RTL) | tools
 	@# the netlist lists the ports in this order
 	@grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/albedo_ctrl_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ' \
 	  | grep -qx 'control_bits result_bits ' || { echo "cosim output ports out of order"; rm -f $@; exit 1; }
+
+model: $(MODEL)
+
+# the real controller around the real-number model of the analog blocks
+$(MODEL): $(MODEL_SOURCES) | tools
+	@rm -rf build/model/obj && mkdir -p build/model
+	verilator --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-PROCASSINIT \
+	  -Wno-ZERODLY --top-module albedo_model_tb --Mdir build/model/obj -o albedo_model $(MODEL_SOURCES) \
+	  > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/albedo_model $@
 
 lint: | tools
 	verilator --lint-only -Wall --top-module albedo_ctrl rtl/albedo_ctrl.sv

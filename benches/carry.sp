@@ -27,7 +27,7 @@ vin vin_src 0 0
 .control
 set num_threads=1
 let tstop = tcode + (ncodes + 1)*tclk
-save v(xadc.xafe.top) v(xadc.xafe.lsbtop) v(ready) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save v(xadc.top) v(xadc.lsbtop) v(ready) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 0.2n $&tstop
 
 * top read 2 ns before the end of each code's clock
@@ -38,14 +38,14 @@ meas tran trim_bit2 find v(trim2) at=$&tstop
 meas tran trim_bit1 find v(trim1) at=$&tstop
 meas tran trim_bit0 find v(trim0) at=$&tstop
 let trim_code = 16*(trim_bit4 gt threshold) + 8*(trim_bit3 gt threshold) + 4*(trim_bit2 gt threshold) + 2*(trim_bit1 gt threshold) + (trim_bit0 gt threshold)
-meas tran lsbtop_min_v min v(xadc.xafe.lsbtop) from=$&tcode to=$&tstop
-meas tran lsbtop_max_v max v(xadc.xafe.lsbtop) from=$&tcode to=$&tstop
-meas tran top_min_v min v(xadc.xafe.top) from=$&tcode to=$&tstop
-meas tran top_max_v max v(xadc.xafe.top) from=$&tcode to=$&tstop
+meas tran lsbtop_min_v min v(xadc.lsbtop) from=$&tcode to=$&tstop
+meas tran lsbtop_max_v max v(xadc.lsbtop) from=$&tcode to=$&tstop
+meas tran top_min_v min v(xadc.top) from=$&tcode to=$&tstop
+meas tran top_max_v max v(xadc.top) from=$&tcode to=$&tstop
 print trim_code
 
 set tran_plot = "$curplot"
-linearize v(xadc.xafe.top)
+linearize v(xadc.top)
 let first = {$tran_plot}.tcode
 let period = {$tran_plot}.tclk
 let count = {$tran_plot}.ncodes
@@ -54,7 +54,7 @@ let held = vector(count)
 let index = 0
 dowhile index < count
   let at = floor((first + (index + 1.5)*period - 2n - time[0])/grid)
-  let held[index] = v(xadc.xafe.top)[at]
+  let held[index] = v(xadc.top)[at]
   let index = index + 1
 end
 

@@ -52,7 +52,7 @@ save v(xadc.xafe.b9) v(xadc.xafe.b8) v(xadc.xafe.b7) v(xadc.xafe.b6) v(xadc.xafe
 save v(xadc.xafe.l4) v(xadc.xafe.l3) v(xadc.xafe.l2) v(xadc.xafe.l1) v(xadc.xafe.l0) v(xadc.xafe.lt)
 save v(xadc.xafe.t4) v(xadc.xafe.t3) v(xadc.xafe.t2) v(xadc.xafe.t1) v(xadc.xafe.t0) v(xadc.xafe.th)
 save v(xadc.xafe.xcmp.latp) v(xadc.xafe.xcmp.latn)
-save v(xadc.xafe.top) v(xadc.xafe.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
+save v(xadc.top) v(xadc.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
 save v(xadc.xafe.xcmp.xlatch.op) v(xadc.xafe.xcmp.xlatch.on)
 tran 0.2n $&tstop
 
@@ -102,10 +102,10 @@ let vcm_uw = avg_vcm*1e6
 print power_uw vdda_uw vref_uw vcm_uw
 
 * node ranges while converting
-meas tran top_min_v min v(xadc.xafe.top) from=$&power_start to=$&power_stop
-meas tran top_max_v max v(xadc.xafe.top) from=$&power_start to=$&power_stop
-meas tran lsbtop_min_v min v(xadc.xafe.lsbtop) from=$&power_start to=$&power_stop
-meas tran lsbtop_max_v max v(xadc.xafe.lsbtop) from=$&power_start to=$&power_stop
+meas tran top_min_v min v(xadc.top) from=$&power_start to=$&power_stop
+meas tran top_max_v max v(xadc.top) from=$&power_start to=$&power_stop
+meas tran lsbtop_min_v min v(xadc.lsbtop) from=$&power_start to=$&power_stop
+meas tran lsbtop_max_v max v(xadc.lsbtop) from=$&power_start to=$&power_stop
 
 * driver outputs, and top and the msb plates inside ground and vdda, after reset release
 let released = time ge t_release
@@ -114,8 +114,8 @@ foreach plate b9 b8 b7 b6 b5 bd l4 l3 l2 l1 l0 lt t4 t3 t2 t1 t0 th
   let plate_min_v = min(plate_min_v, vecmin(v(xadc.xafe.$plate) + (1 - released)*vccd))
 end
 let node_margin_v = vccd
-foreach node top b9 b8 b7 b6 b5 bd
-  let inside = min(v(xadc.xafe.$node), v(vdda) - v(xadc.xafe.$node))
+foreach node xadc.top xadc.xafe.b9 xadc.xafe.b8 xadc.xafe.b7 xadc.xafe.b6 xadc.xafe.b5 xadc.xafe.bd
+  let inside = min(v($node), v(vdda) - v($node))
   let node_margin_v = min(node_margin_v, vecmin(inside + (1 - released)*vccd))
 end
 print plate_min_v node_margin_v
@@ -156,7 +156,7 @@ dowhile bit < 10
   meas tran latn_early find v(xadc.xafe.xcmp.latn) at=$&early > /dev/null
   meas tran lat_late find v(xadc.xafe.xcmp.latp) at=$&late > /dev/null
   meas tran latn_late find v(xadc.xafe.xcmp.latn) at=$&late > /dev/null
-  meas tran top_late find v(xadc.xafe.top) at=$&late > /dev/null
+  meas tran top_late find v(xadc.top) at=$&late > /dev/null
   meas tran vcm_late find v(vcm) at=$&late > /dev/null
   let settled = lat_late - latn_late
   let input_lsb = (top_late - vcm_late)/lsb

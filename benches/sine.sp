@@ -38,13 +38,13 @@ set num_threads=1
 let nconv = 16
 let tstop = tsample + (nconv - 1)*16*tclk + 13*tclk
 save v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-save v(xadc.xafe.top) v(xadc.xafe.lsbtop)
+save v(xadc.top) v(xadc.lsbtop)
 tran 0.2n $&tstop
 
 let threshold = vccd/2
 source $ROOT/benches/read_codes.ngs
-meas tran top_min_v min v(xadc.xafe.top) from=$&tsample to=$&tstop
-meas tran top_max_v max v(xadc.xafe.top) from=$&tsample to=$&tstop
+meas tran top_min_v min v(xadc.top) from=$&tsample to=$&tstop
+meas tran top_max_v max v(xadc.top) from=$&tsample to=$&tstop
 
 * code record for the sine fit
 set tran_plot = "$curplot"

@@ -9,7 +9,7 @@
 xafe vin vref vcm trk bst rtop rlsb oos clk_cmp
 + pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd
 + lb4 lb3 lb2 lb1 lb0 lbt tg4 tg3 tg2 tg1 tg0 tgh
-+ dcmp vdda vss albedo_afe
++ dcmp top lsbtop vdda vss albedo_afe
 
 * controller inputs
 ain [clk rst_n start test_dac test_code0 test_code1 test_code2 test_code3 test_code4 test_code5 test_code6 test_code7 test_code8 test_code9 dcmp]

@@ -1,7 +1,7 @@
 .subckt albedo_afe vin vref vcm trk bst rtop rlsb oos clk_cmp
 + pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd
 + lb4 lb3 lb2 lb1 lb0 lbt tg4 tg3 tg2 tg1 tg0 tgh
-+ dcmp vdda vss
++ dcmp top lsbtop vdda vss
 
 * sampler on the analog supply, so the bootstrap counts as analog power
 xsampler vin b9 b8 b7 b6 b5 bd top lsbtop vcm trk bst rtop rlsb vdda vss albedo_sampler

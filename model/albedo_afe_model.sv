@@ -1,0 +1,259 @@
+module albedo_afe_model (
+    input  logic       trk,
+    input  logic       bst,
+    input  logic       rtop,
+    input  logic       rlsb,
+    input  logic       oos,
+    input  logic       clk_cmp,
+    input  logic [5:0] pg,
+    input  logic [5:0] ng,
+    input  logic [5:0] lb,
+    input  logic [5:0] tg,
+    input  real        vin,
+    input  real        vin_slope,
+    output logic       dcmp
+);
+
+  localparam int Plates = 12;  // b9 b8 b7 b6 b5 bd, then l4 l3 l2 l1 l0 lt
+  localparam int Trims = 6;  // t4 t3 t2 t1 t0, then the half step
+  localparam int Levels = 7;
+  localparam int Scalars = 14;
+  localparam real Boltzmann = 1.380649e-23;
+
+  // parameters, one a line in the file named by +params=
+  real vref, vcm, temp_c, r_source, r_vcm;
+  real c_top[Plates], c_lsbtop[Plates], c_trim[Trims];
+  real c_top_total, c_lsbtop_total, c_bridge;
+  real q_top_reset, q_lsbtop_reset, storage_after_reset_s;
+  real offset_v, noise_v;
+  real sampler_level[Levels], ron_branch[Levels];
+  real ron_top;
+
+  // state
+  real v_plate[Plates];
+  real v_top, v_lsbtop, q_top, q_lsbtop;
+  real v_stored;
+  logic top_held, lsbtop_held, storing;
+  logic last_clk_cmp;
+  int contentions, decisions;
+  longint unsigned random_state;
+
+  // Gaussian draws from a seeded xorshift generator, the same in every simulator
+  function automatic real uniform();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 7;
+    random_state ^= random_state << 17;
+    return (real'(random_state >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian();
+    real u1, u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  task automatic load(input string path);
+    int fd, count;
+    string line, name;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
+    count = 0;
+    while ($fgets(line, fd) > 0) begin
+      if ($sscanf(line, "%s %f", name, value) != 2) continue;
+      if (name.substr(0, 0) == "#") continue;
+      count += 1;
+      case (name)
+        "vref": vref = value;
+        "vcm": vcm = value;
+        "temp_c": temp_c = value;
+        "r_source": r_source = value;
+        "r_vcm": r_vcm = value;
+        "c_top_total": c_top_total = value;
+        "c_lsbtop_total": c_lsbtop_total = value;
+        "c_bridge": c_bridge = value;
+        "q_top_reset": q_top_reset = value;
+        "q_lsbtop_reset": q_lsbtop_reset = value;
+        "storage_after_reset_s": storage_after_reset_s = value;
+        "offset_v": offset_v = value;
+        "noise_v": noise_v = value;
+        "ron_top": ron_top = value;
+        default: if (!indexed(name, value)) $fatal(1, "model parameters: unknown name %s", name);
+      endcase
+    end
+    $fclose(fd);
+    if (count != Scalars + 2 * Plates + Trims + 2 * Levels)
+      $fatal(1, "model parameters: %0d lines in %s, expected %0d", count, path,
+             Scalars + 2 * Plates + Trims + 2 * Levels);
+  endtask
+
+  function automatic bit indexed(string name, real value);
+    string plates[Plates] = '{"b9", "b8", "b7", "b6", "b5", "bd", "l4", "l3", "l2", "l1", "l0", "lt"};
+    string trims[Trims] = '{"t4", "t3", "t2", "t1", "t0", "th"};
+    for (int i = 0; i < Plates; i++) begin
+      if (name == {"c_top_", plates[i]}) begin
+        c_top[i] = value;
+        return 1;
+      end
+      if (name == {"c_lsbtop_", plates[i]}) begin
+        c_lsbtop[i] = value;
+        return 1;
+      end
+    end
+    for (int i = 0; i < Trims; i++)
+      if (name == {"c_trim_", trims[i]}) begin
+        c_trim[i] = value;
+        return 1;
+      end
+    for (int i = 0; i < Levels; i++) begin
+      if (name == $sformatf("sampler_level_%0d", i)) begin
+        sampler_level[i] = value;
+        return 1;
+      end
+      if (name == $sformatf("ron_branch_%0d", i)) begin
+        ron_branch[i] = value;
+        return 1;
+      end
+    end
+    return 0;
+  endfunction
+
+  // tracking lag: Elmore delay of the branch, the top switch and both sources
+  function automatic real tau(real level);
+    real c_msb, ron;
+    int i;
+    c_msb = 0.0;
+    for (int k = 0; k < 6; k++) c_msb += c_top[k];
+    i = 0;
+    while (i < Levels - 2 && level > sampler_level[i+1]) i++;
+    ron = ron_branch[i] + (ron_branch[i+1] - ron_branch[i]) * (level - sampler_level[i]) /
+        (sampler_level[i+1] - sampler_level[i]);
+    return ron * c_top[0] + (ron_top + r_vcm + r_source) * c_msb;
+  endfunction
+
+  function automatic real c_lsbtop_now();
+    real c;
+    c = c_lsbtop_total;
+    for (int i = 0; i < Trims; i++) if (tg[Trims-1-i]) c += c_trim[i];
+    return c;
+  endfunction
+
+  // charge of top and lsbtop: Q = C V - Cb V_other - sum of plate couplings
+  function automatic real charge_top();
+    real q;
+    q = c_top_total * v_top - c_bridge * v_lsbtop;
+    for (int k = 0; k < Plates; k++) q -= c_top[k] * v_plate[k];
+    return q;
+  endfunction
+
+  function automatic real charge_lsbtop();
+    real q;
+    q = c_lsbtop_now() * v_lsbtop - c_bridge * v_top;
+    for (int k = 0; k < Plates; k++) q -= c_lsbtop[k] * v_plate[k];
+    return q;
+  endfunction
+
+  task automatic drive_plates();
+    real sampled;
+    sampled = vin - tau(vin) * vin_slope;
+    for (int k = 0; k < 6; k++) begin
+      logic p_on, n_on;
+      p_on = !pg[5-k];
+      n_on = ng[5-k];
+      if (p_on && n_on || trk && (p_on || n_on)) contentions += 1;
+      if (trk) v_plate[k] = sampled;
+      else if (p_on) v_plate[k] = vref;
+      else if (n_on) v_plate[k] = 0.0;
+    end
+    for (int k = 6; k < Plates; k++) v_plate[k] = lb[11-k] ? 0.0 : vref;
+  endtask
+
+  // top and lsbtop from their charges, with the plates where they are now
+  task automatic settle();
+    real a_top, a_lsbtop, c_ll, det;
+    a_top = q_top;
+    a_lsbtop = q_lsbtop;
+    for (int k = 0; k < Plates; k++) begin
+      a_top += c_top[k] * v_plate[k];
+      a_lsbtop += c_lsbtop[k] * v_plate[k];
+    end
+    c_ll = c_lsbtop_now();
+    if (top_held && lsbtop_held) begin
+      v_top = vcm;
+      v_lsbtop = 0.0;
+    end else if (top_held) begin
+      v_top = vcm;
+      v_lsbtop = (a_lsbtop + c_bridge * v_top) / c_ll;
+    end else if (lsbtop_held) begin
+      v_lsbtop = 0.0;
+      v_top = (a_top + c_bridge * v_lsbtop) / c_top_total;
+    end else begin
+      det = c_top_total * c_ll - c_bridge * c_bridge;
+      v_top = (c_ll * a_top + c_bridge * a_lsbtop) / det;
+      v_lsbtop = (c_bridge * a_top + c_top_total * a_lsbtop) / det;
+    end
+  endtask
+
+  function automatic real ktc(real capacitance);
+    return $sqrt(Boltzmann * (temp_c + 273.15) * capacitance);
+  endfunction
+
+  // One evaluation for all controls that move in a time step. A reset that
+  // opens leaves its charge, plus kT/C, on the node. Where storage and a
+  // reset end on one edge, their order is the one measured at the switches.
+  task automatic update();
+    logic stores_now, reset_first;
+    stores_now = storing && !oos;
+    reset_first = storage_after_reset_s > 0.0;
+    storing = oos;
+    if (stores_now && !reset_first) v_stored = v_top;
+
+    if (top_held && !rtop) q_top = charge_top() + q_top_reset + ktc(c_top_total) * gaussian();
+    if (lsbtop_held && !rlsb) q_lsbtop = charge_lsbtop() + q_lsbtop_reset + ktc(c_lsbtop_now()) * gaussian();
+    top_held = rtop;
+    lsbtop_held = rlsb;
+
+    drive_plates();
+    settle();
+    if (stores_now && reset_first) v_stored = v_top;
+    if (top_held) q_top = charge_top();
+    if (lsbtop_held) q_lsbtop = charge_lsbtop();
+
+    if (clk_cmp && !last_clk_cmp) begin
+      dcmp = (v_top - v_stored - offset_v + noise_v * gaussian()) > 0.0;
+      decisions += 1;
+    end
+    last_clk_cmp = clk_cmp;
+  endtask
+
+  initial begin
+    string path;
+    longint unsigned seed;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    random_state = 64'h9e3779b97f4a7c15 ^ (seed * 64'hbf58476d1ce4e5b9);
+    if (random_state == 0) random_state = 1;
+    load(path);
+    foreach (v_plate[k]) v_plate[k] = 0.0;
+    v_top = vcm;
+    v_lsbtop = 0.0;
+    v_stored = vcm;
+    top_held = 1'b1;
+    lsbtop_held = 1'b1;
+    storing = 1'b1;
+    last_clk_cmp = 1'b0;
+    contentions = 0;
+    decisions = 0;
+    dcmp = 1'b0;
+    q_top = charge_top();
+    q_lsbtop = charge_lsbtop();
+  end
+
+  // the controls are read 1 ps after they move, so that every bit of one edge is seen together
+  always @(trk, bst, rtop, rlsb, oos, clk_cmp, pg, ng, lb, tg) begin
+    #1ps;
+    update();
+  end
+
+endmodule
