@@ -6,17 +6,6 @@
 .csparam vref={vref}
 .csparam tclk={tclk}
 .csparam tsample={tsample}
-.include ../build/xschem/albedo_sampler.spice
-.include ../build/xschem/albedo_cdac.spice
-.include ../build/xschem/albedo_drv.spice
-.include ../build/xschem/albedo_bias.spice
-.include ../build/xschem/albedo_preamp.spice
-.include ../build/xschem/albedo_latch.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/albedo_cmp.spice
-.include ../spice/albedo_afe.spice
-.include ../spice/albedo_adc.spice
-.include albedo_frame.spice
 
 vstart start 0 {vccd}
 vtest test_dac 0 0
@@ -67,6 +56,8 @@ dowhile index < nconv
   let number = index + 1
   let code = codes[index]
   let err = errors[index]
+  let level = inputs[index]
+  echo "input_v_$&number = $&level"
   echo "code_$&number = $&code"
   echo "err_lsb_$&number = $&err"
   let index = index + 1

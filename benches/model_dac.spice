@@ -1,6 +1,6 @@
 * capacitor weights of the split dac, seen through its drivers, with top and lsbtop held
-.param tstep=40n dv=0.1
-.param tmsb={tstep} tlsb={7*tstep} ttop={13*tstep+20n} ttrim={15*tstep} tend={29*tstep}
+.param tstep=25n dv=0.1
+.param tmsb={tstep} tlsb={7*tstep} ttop={13*tstep+10n} ttrim={15*tstep} tend={29*tstep}
 .csparam tstep={tstep} dv={dv} vref={vref} vcm={vcm}
 .csparam tmsb={tmsb} ttrim={ttrim} ttop={ttop} tend={tend}
 
@@ -19,7 +19,7 @@ rthold top_src top 1
 ftq 0 qtop vtsrc 1
 ctq qtop 0 1p
 rtq qtop 0 1e12
-vlsrc lsb_src 0 pulse(0 {dv} {ttrim+20n} 0.1n 0.1n 30n {2*tstep})
+vlsrc lsb_src 0 pulse(0 {dv} {ttrim+0.5*tstep} 0.1n 0.1n {0.8*tstep} {2*tstep})
 rlhold lsb_src lsbtop 1
 flq 0 qlsb vlsrc 1
 clq qlsb 0 1p
@@ -48,12 +48,12 @@ vl2 cl2 0 pwl(0 {vccd} {tlsb+2*tstep} {vccd} {tlsb+2*tstep+0.1n} 0)
 vl1 cl1 0 pwl(0 {vccd} {tlsb+3*tstep} {vccd} {tlsb+3*tstep+0.1n} 0)
 vl0 cl0 0 pwl(0 {vccd} {tlsb+4*tstep} {vccd} {tlsb+4*tstep+0.1n} 0)
 vlt clt 0 pwl(0 {vccd} {tlsb+5*tstep} {vccd} {tlsb+5*tstep+0.1n} 0)
-vt4 ct4 0 pulse(0 {vccd} {ttrim+2*tstep} 0.1n 0.1n {tstep+30n} 1)
-vt3 ct3 0 pulse(0 {vccd} {ttrim+4*tstep} 0.1n 0.1n {tstep+30n} 1)
-vt2 ct2 0 pulse(0 {vccd} {ttrim+6*tstep} 0.1n 0.1n {tstep+30n} 1)
-vt1 ct1 0 pulse(0 {vccd} {ttrim+8*tstep} 0.1n 0.1n {tstep+30n} 1)
-vt0 ct0 0 pulse(0 {vccd} {ttrim+10*tstep} 0.1n 0.1n {tstep+30n} 1)
-vth cth 0 pulse(0 {vccd} {ttrim+12*tstep} 0.1n 0.1n {tstep+30n} 1)
+vt4 ct4 0 pulse(0 {vccd} {ttrim+2*tstep} 0.1n 0.1n {1.5*tstep} 1)
+vt3 ct3 0 pulse(0 {vccd} {ttrim+4*tstep} 0.1n 0.1n {1.5*tstep} 1)
+vt2 ct2 0 pulse(0 {vccd} {ttrim+6*tstep} 0.1n 0.1n {1.5*tstep} 1)
+vt1 ct1 0 pulse(0 {vccd} {ttrim+8*tstep} 0.1n 0.1n {1.5*tstep} 1)
+vt0 ct0 0 pulse(0 {vccd} {ttrim+10*tstep} 0.1n 0.1n {1.5*tstep} 1)
+vth cth 0 pulse(0 {vccd} {ttrim+12*tstep} 0.1n 0.1n {1.5*tstep} 1)
 xbtrk low 0 0 vccd vccd trk sky130_fd_sc_hd__buf_2
 xbbst low 0 0 vccd vccd bst sky130_fd_sc_hd__buf_2
 xbrtop low 0 0 vccd vccd rtop sky130_fd_sc_hd__buf_2
@@ -110,8 +110,8 @@ end
 * lsbtop steps by dv with no trim plate grounded, then with each in turn
 let window = 0
 foreach name none t4 t3 t2 t1 t0 th
-  let before = ttrim + 2*tstep*window + 15n
-  let after = ttrim + 2*tstep*window + 45n
+  let before = ttrim + 2*tstep*window + 0.4*tstep
+  let after = ttrim + 2*tstep*window + 1.2*tstep
   meas tran qt0 find v(qtop) at=$&before > /dev/null
   meas tran qt1 find v(qtop) at=$&after > /dev/null
   meas tran ql0 find v(qlsb) at=$&before > /dev/null
@@ -121,22 +121,22 @@ foreach name none t4 t3 t2 t1 t0 th
   let window = window + 1
 end
 let c_lsbtop_total = cll_none
-let c_bridge = clt_none
+let c_bridge_from_lsbtop = clt_none
 echo "c_lsbtop_total = $&c_lsbtop_total"
-echo "c_bridge = $&c_bridge"
+echo "c_bridge_from_lsbtop = $&c_bridge_from_lsbtop"
 foreach name t4 t3 t2 t1 t0 th
   let step = cll_$name - cll_none
   echo "c_trim_$name = $&step"
 end
 
-let before = ttop - 5n
-let after = ttop + 35n
+let before = ttop - 2n
+let after = ttop + 0.9*tstep
 meas tran qt0 find v(qtop) at=$&before > /dev/null
 meas tran qt1 find v(qtop) at=$&after > /dev/null
 meas tran ql0 find v(qlsb) at=$&before > /dev/null
 meas tran ql1 find v(qlsb) at=$&after > /dev/null
 let c_top_total = -(qt1 - qt0)*1e-12/dv
-let c_bridge_from_top = (ql1 - ql0)*1e-12/dv
+let c_bridge = (ql1 - ql0)*1e-12/dv
 echo "c_top_total = $&c_top_total"
-echo "c_bridge_from_top = $&c_bridge_from_top"
+echo "c_bridge = $&c_bridge"
 .endc

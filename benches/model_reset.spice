@@ -1,7 +1,9 @@
-* steps of top and lsbtop when their reset switches open at the sampling edge, input at vcm
+* steps of top and lsbtop when their reset switches open at the sampling edge, input at vcm,
+* then top's settling when the drivers engage at code 768
 .param period=62.5n tsample={3.5*period}
-.param tbst={1.5*period} tread={tsample+20n} tstop={tsample+25n}
-.csparam tsample={tsample} tread={tread} tstop={tstop} vccd={vccd}
+.param tbst={1.5*period} tread={tsample+20n} topen={tsample+0.5*period} tengage={tsample+period}
+.param tstop={tengage+30n}
+.csparam tsample={tsample} tread={tread} tengage={tengage} tstop={tstop} vccd={vccd}
 
 vvdda vdda 0 {vdd}
 vvccd vccd 0 {vccd}
@@ -18,10 +20,13 @@ xafe vin vref vcm trk bst rtop rlsb oos clk_cmp
 + dcmp top lsbtop vdda 0 albedo_afe
 cdcmp dcmp 0 5f
 
-* tracking as in a conversion, then top, lsbtop and storage open on one edge;
-* msb drivers off, lsb plates low, trim code 16 and the half step grounded
-vtrk ctrk 0 {vccd}
-vbst cbst 0 pwl(0 0 {tbst} 0 {tbst+1n} {vccd})
+* tracking as in a conversion, then top, lsbtop and storage open on one edge,
+* the gates half a clock later and the drivers half a clock after that;
+* lsb plates low, trim code 16 and the half step grounded
+vtrk ctrk 0 pwl(0 {vccd} {topen} {vccd} {topen+100p} 0)
+vbst cbst 0 pwl(0 0 {tbst} 0 {tbst+1n} {vccd} {topen} {vccd} {topen+100p} 0)
+vengage cengage 0 pwl(0 {vccd} {tengage} {vccd} {tengage+100p} 0)
+vrelease crelease 0 pwl(0 0 {tengage} 0 {tengage+100p} {vccd})
 vres cres 0 pwl(0 {vccd} {tsample} {vccd} {tsample+100p} 0)
 vlow low 0 0
 vhigh high 0 {vccd}
@@ -31,23 +36,25 @@ xbrtop cres 0 0 vccd vccd rtop sky130_fd_sc_hd__buf_2
 xbrlsb cres 0 0 vccd vccd rlsb sky130_fd_sc_hd__buf_2
 xboos cres 0 0 vccd vccd oos sky130_fd_sc_hd__buf_2
 xbclk low 0 0 vccd vccd clk_cmp sky130_fd_sc_hd__buf_2
-xbpg high 0 0 vccd vccd pgall sky130_fd_sc_hd__buf_2
-xbng low 0 0 vccd vccd ngall sky130_fd_sc_hd__buf_2
+xbpgup cengage 0 0 vccd vccd pgup sky130_fd_sc_hd__buf_2
+xbngup low 0 0 vccd vccd ngup sky130_fd_sc_hd__buf_2
+xbpgdown high 0 0 vccd vccd pgdown sky130_fd_sc_hd__buf_2
+xbngdown crelease 0 0 vccd vccd ngdown sky130_fd_sc_hd__buf_2
 xblb high 0 0 vccd vccd lball sky130_fd_sc_hd__buf_2
 xbt4 high 0 0 vccd vccd t4on sky130_fd_sc_hd__buf_2
 xbtx low 0 0 vccd vccd toff sky130_fd_sc_hd__buf_2
-vpg9 pgall pg9 0
-vpg8 pgall pg8 0
-vpg7 pgall pg7 0
-vpg6 pgall pg6 0
-vpg5 pgall pg5 0
-vpgd pgall pgd 0
-vng9 ngall ng9 0
-vng8 ngall ng8 0
-vng7 ngall ng7 0
-vng6 ngall ng6 0
-vng5 ngall ng5 0
-vngd ngall ngd 0
+vpg9 pgup pg9 0
+vpg8 pgup pg8 0
+vpg7 pgdown pg7 0
+vpg6 pgdown pg6 0
+vpg5 pgdown pg5 0
+vpgd pgdown pgd 0
+vng9 ngup ng9 0
+vng8 ngup ng8 0
+vng7 ngdown ng7 0
+vng6 ngdown ng6 0
+vng5 ngdown ng5 0
+vngd ngdown ngd 0
 vlb4 lball lb4 0
 vlb3 lball lb3 0
 vlb2 lball lb2 0
@@ -82,4 +89,13 @@ meas tran rtop_cross when v(rtop)=$&half fall=1
 meas tran oos_cross when v(oos)=$&half fall=1
 let oos_after_rtop_ps = (oos_cross - rtop_cross)*1e12
 echo "oos_after_rtop_ps = $&oos_after_rtop_ps"
+
+* top's settling as one time constant: the last time it crosses 0.1 % of the
+* step above its final value, over ln(1000), because the first nanosecond rings
+meas tran top_start find v(top) at=$&tengage
+meas tran top_final find v(top) at=$&tstop
+let band = top_final + 0.001*(top_final - top_start)
+meas tran t_settled when v(top)=$&band fall=last
+let tau_dac_s = (t_settled - tengage)/ln(1000)
+echo "tau_dac_s = $&tau_dac_s"
 .endc

@@ -17,7 +17,7 @@ module albedo_afe_model (
   localparam int Plates = 12;  // b9 b8 b7 b6 b5 bd, then l4 l3 l2 l1 l0 lt
   localparam int Trims = 6;  // t4 t3 t2 t1 t0, then the half step
   localparam int Levels = 7;
-  localparam int Scalars = 14;
+  localparam int Scalars = 16;
   localparam real Boltzmann = 1.380649e-23;
 
   // parameters, one a line in the file named by +params=
@@ -25,7 +25,7 @@ module albedo_afe_model (
   real c_top[Plates], c_lsbtop[Plates], c_trim[Trims];
   real c_top_total, c_lsbtop_total, c_bridge;
   real q_top_reset, q_lsbtop_reset, storage_after_reset_s;
-  real offset_v, noise_v;
+  real offset_v, noise_v, tau_dac_s, tau_preamp_s;
   real sampler_level[Levels], ron_branch[Levels];
   real ron_top;
 
@@ -35,6 +35,7 @@ module albedo_afe_model (
   real v_stored;
   logic top_held, lsbtop_held, storing;
   logic last_clk_cmp;
+  real step_at_ns[2], step_v[2];
   int contentions, decisions;
   longint unsigned random_state;
 
@@ -78,6 +79,8 @@ module albedo_afe_model (
         "storage_after_reset_s": storage_after_reset_s = value;
         "offset_v": offset_v = value;
         "noise_v": noise_v = value;
+        "tau_dac_s": tau_dac_s = value;
+        "tau_preamp_s": tau_preamp_s = value;
         "ron_top": ron_top = value;
         default: if (!indexed(name, value)) $fatal(1, "model parameters: unknown name %s", name);
       endcase
@@ -195,6 +198,17 @@ module albedo_afe_model (
     end
   endtask
 
+  // share of a step of top not yet seen at the latch input after t seconds:
+  // the dac and the preamplifier chain as two poles in cascade
+  function automatic real residue(real t);
+    real t1, t2;
+    t1 = tau_dac_s;
+    t2 = tau_preamp_s;
+    if (t < 0.0) return 1.0;
+    if (t1 - t2 < 1e-3 * t2 && t2 - t1 < 1e-3 * t2) t1 = 0.999 * t2;
+    return (t1 * $exp(-t / t1) - t2 * $exp(-t / t2)) / (t1 - t2);
+  endfunction
+
   function automatic real ktc(real capacitance);
     return $sqrt(Boltzmann * (temp_c + 273.15) * capacitance);
   endfunction
@@ -204,6 +218,7 @@ module albedo_afe_model (
   // reset end on one edge, their order is the one measured at the switches.
   task automatic update();
     logic stores_now, reset_first;
+    real v_before, v_seen;
     stores_now = storing && !oos;
     reset_first = storage_after_reset_s > 0.0;
     storing = oos;
@@ -214,14 +229,23 @@ module albedo_afe_model (
     top_held = rtop;
     lsbtop_held = rlsb;
 
+    v_before = v_top;
     drive_plates();
     settle();
+    if (v_top != v_before) begin
+      step_at_ns[1] = step_at_ns[0];
+      step_v[1] = step_v[0];
+      step_at_ns[0] = $realtime;
+      step_v[0] = v_top - v_before;
+    end
     if (stores_now && reset_first) v_stored = v_top;
     if (top_held) q_top = charge_top();
     if (lsbtop_held) q_lsbtop = charge_lsbtop();
 
     if (clk_cmp && !last_clk_cmp) begin
-      dcmp = (v_top - v_stored - offset_v + noise_v * gaussian()) > 0.0;
+      v_seen = v_top;
+      for (int i = 0; i < 2; i++) v_seen -= step_v[i] * residue(($realtime - step_at_ns[i]) * 1e-9);
+      dcmp = (v_seen - v_stored - offset_v + noise_v * gaussian()) > 0.0;
       decisions += 1;
     end
     last_clk_cmp = clk_cmp;
@@ -246,6 +270,10 @@ module albedo_afe_model (
     contentions = 0;
     decisions = 0;
     dcmp = 1'b0;
+    foreach (step_v[i]) begin
+      step_v[i] = 0.0;
+      step_at_ns[i] = 0.0;
+    end
     q_top = charge_top();
     q_lsbtop = charge_lsbtop();
   end

@@ -92,6 +92,8 @@ module albedo_model_tb;
       end
       default: $fatal(1, "tb: unknown stimulus %s", stimulus);
     endcase
+    // before calibration: the trim bank held at its reset code, whatever the search finds
+    if ($test$plusargs("untrimmed")) force dut.tg[5:1] = 5'b10000;
     codes_fd = $fopen(codes_path, "w");
     if (codes_fd == 0) $fatal(1, "tb: cannot write %s", codes_path);
     recorded = 0;
