@@ -10,7 +10,7 @@ RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/albedo_cdac.gds
 
-.PHONY: all deps tools netlist cosim layout lint unit test signoff bench crossings carry-mc clean
+.PHONY: all deps tools netlist cosim layout flow lint unit test signoff bench crossings carry-mc clean
 
 all: netlist cosim layout
 
@@ -23,8 +23,9 @@ $(VENV)/installed: requirements.txt
 
 # tools that the project uses from the machine
 tools:
-	@for tool in ngspice xschem verilator iverilog magic signoff; do \
+	@for tool in ngspice xschem verilator iverilog magic netgen openroad yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD-flow-scripts: FLOW_HOME='$(FLOW_HOME)' has no Makefile"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "missing PDK xschemrc under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test -f "$(VLNGGEN)" || { echo "missing ngspice vlnggen script"; exit 1; }
 
@@ -57,6 +58,10 @@ $(COSIM): $(RTL) | tools
 	@# the netlist lists the ports in this order
 	@grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/albedo_ctrl_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ' \
 	  | grep -qx 'control_bits result_bits ' || { echo "cosim output ports out of order"; rm -f $@; exit 1; }
+
+# the controller through the stock OpenROAD flow into build/flow
+flow: | tools
+	bash flow/run.sh
 
 lint: | tools
 	verilator --lint-only -Wall --top-module albedo_ctrl rtl/albedo_ctrl.sv
