@@ -351,3 +351,17 @@ trial plate on its own decision edge: the LSB array falls from vref and
 lsbtop with it, and the plate, held only by its trim switch, follows to
 -0.47 to -0.56 V for each trim bit (a run of the tt dc deck to the end of
 calibration with the trim plates saved). Not fixed yet.
+
+Delay cells as the controller's port buffers
+--------------------------------------------
+
+In the first run of the stock flow on the controller, the port buffers that
+the flow inserts before placement were all sky130_fd_sc_hd__clkdlybuf4s15_1
+delay cells (14 inputs and 47 outputs), chosen by the flow when it is given
+no cell. The converter's benches drive the analog blocks from the
+controller through sky130_fd_sc_hd__buf_2 at transistor level, so the routed
+output cells were not the ones simulated, and the delay cell alone took
+0.65 ns of the ng[1] output path at the slow corner. The flow is now given
+sky130_fd_sc_hd__buf_2 for its port buffers (BUFFER_PORTS_ARGS), and the
+worst setup slack at 16 MHz moved from 8.40 to 8.66 ns with no hold or
+routing fault (flow bench).

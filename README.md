@@ -38,10 +38,11 @@ and latch are still schematics (xschem netlists with junction areas and
 estimated wire loads), and so is the comparator-only bench. The source
 column says which. The corners are those of the specification: tt (1.8 V,
 27 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C). Mismatch rows
-use 10 fixed-seed samples at tt. Rows on the real-number model, the
-controller's logic bench and its layout flow are not built yet and are
-listed in `signoff/pending`. The drawn DAC signs off (SIGNOFF PASS), and
-the converter ends SIGNOFF OPEN.
+use 10 fixed-seed samples at tt. Rows on the real-number model and the
+controller's logic bench are not built yet and are listed in
+`signoff/pending`. The drawn DAC signs off (SIGNOFF PASS), and the
+converter ends SIGNOFF OPEN. The controller's layout flow (the flow bench)
+came after that run, and flow/README.rst gives the figures of its own run.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -228,4 +229,5 @@ pytest, netlist the schematics into `build/xschem`, draw the split DAC into
 | adcmeas/ | sine fit and code-file reader (Python) |
 | tests/ | unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the limits copy and the open list |
+| flow/ | the controller's OpenROAD flow: configuration, constraints, run script, re-timing and LVS scripts |
 | doc/ | design review table, design notes, the crossing and mismatch runs, and the layout picture with its generator |
