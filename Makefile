@@ -12,7 +12,7 @@ RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/albedo_cdac.gds
 
-.PHONY: all deps tools netlist cosim model layout lint unit test signoff bench crossings carry-mc clean
+.PHONY: all deps tools netlist cosim model layout flow lint unit test signoff bench crossings carry-mc clean
 
 all: netlist cosim model layout
 
@@ -25,8 +25,9 @@ $(VENV)/installed: requirements.txt
 
 # tools that the project uses from the machine
 tools:
-	@for tool in ngspice xschem verilator iverilog magic signoff; do \
+	@for tool in ngspice xschem verilator iverilog magic netgen openroad yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD-flow-scripts: FLOW_HOME='$(FLOW_HOME)' has no Makefile"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "missing PDK xschemrc under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@test -f "$(VLNGGEN)" || { echo "missing ngspice vlnggen script"; exit 1; }
 
@@ -69,6 +70,10 @@ $(MODEL): $(MODEL_SOURCES) | tools
 	  -Wno-ZERODLY --top-module albedo_model_tb --Mdir build/model/obj -o albedo_model $(MODEL_SOURCES) \
 	  > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 	cp build/model/obj/albedo_model $@
+
+# the controller through the stock OpenROAD flow into build/flow
+flow: | tools
+	bash flow/run.sh
 
 lint: | tools
 	verilator --lint-only -Wall --top-module albedo_ctrl rtl/albedo_ctrl.sv
