@@ -365,3 +365,39 @@ output cells were not the ones simulated, and the delay cell alone took
 sky130_fd_sc_hd__buf_2 for its port buffers (BUFFER_PORTS_ARGS), and the
 worst setup slack at 16 MHz moved from 8.40 to 8.66 ns with no hold or
 routing fault (flow bench).
+
+Bridge capacitance read during a settling step
+----------------------------------------------
+
+The first characterisation deck of the model measured the bridge twice, as
+the charge that held lsbtop gives up when top steps and as the charge that
+held top gives up when lsbtop steps, and the two read 316.5 and 258.7 fF
+(tt, extracted DAC). The top step came 10 ns after the last lsbtop step
+had fallen, and lsbtop's charge meter was still settling from it. With the
+top step moved ahead of the trim windows the two agreed within 0.3 fF,
+and the one that is left as the parameter is the top step, where lsbtop is
+held and no trim plate moves. The other is printed as a check.
+
+Model clock half a period early
+-------------------------------
+
+The first run of the model on the dc set gave ready 2.825 µs after reset
+release where the transistor run gave 2.858 µs. The model's testbench
+started its clock with a falling edge, so every rising edge came half a
+period early against the transistor frame, whose clock rises at t = 0.
+The testbench now puts both clock edges and the reset release at the
+midpoints of the frame's 1 ns edges, and the model gives 2.856 µs.
+
+Linear settling in the model at 32 MHz
+--------------------------------------
+
+The model's comparator sees top through two poles, the DAC's settling
+(0.52 ns at tt, from the drivers engaging at code 768) and the preamplifier
+chain's bandwidth taken as one pole (3.4 ns at tt). At 16 MHz this leaves
+0.03 LSB of a first-bit step at the latch, close to the 0.04 LSB that the
+dc bench reads at the latch input. At 32 MHz the same linear residue gave a
+DNL of 3.2 LSB on the model (tt, sample 1), while the transistors convert
+the dc set within 1.23 LSB and leave 0.60 LSB at the latch input. The
+preamplifiers saturate on the first bit steps and recover faster than a
+linear chain would, which the model does not hold. The model is therefore
+used at 1 MS/s only, and the 32 MHz rows stay on transistors. Not fixed.

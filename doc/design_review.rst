@@ -4,8 +4,7 @@ Design review
 The plan of the converter was reviewed before any circuit was drawn, and a
 second set of cases was raised against it later. Each finding is listed with
 its failing case, its severity, the fix taken and the run that covers it.
-"Not yet" marks a cover that comes with the model, the logic bench or the
-layout. Results of the runs are in the README, Results.
+Results of the runs are in the README, Results, and in the datasheet.
 
 First review
 ------------
@@ -28,7 +27,8 @@ First review
        latch pair W·L ≥ 4 µm², matched storage switches). In calibration the
        resets open before storage ends.
      - carry_step_mismatch row; offset bench over 10 samples (stretch row
-       offset_after_storage); dnl row not yet (model)
+       offset_after_storage); dnl row (model with each sample's offset
+       and seeded noise, 30 samples)
    * - R2
      - medium
      - A binary trim search truncates, leaving up to a whole step of one sign.
@@ -36,7 +36,8 @@ First review
        floating in the weighing, so the search rounds.
        Cb = (32 Cu + 16 Ct + Cp)/31.
      - carry bench prints trim_code and the error at each multiple of 32;
-       Cp sweep in the model not yet
+       tests/test_model_trim.py sweeps the lsbtop parasitic over the trim
+       range on the model
    * - R3
      - high
      - Released as the supply arrives at ss_cold, the first trim bit is
@@ -64,7 +65,8 @@ First review
      - Gate-boosted transmission gates, one bootstrap circuit for the shared
        NMOS gate.
      - sampler bench (ron at 0, 0.75, 0.85, 0.95, 1.5 V, ron_delta_ohm) at
-       every corner; sndr not yet (model)
+       every corner; sndr row at every corner (model, with the sampler's
+       Ron(v) in its tracking lag)
    * - R7
      - high
      - A standard NMOS top reset is off at ss_cold and carries the whole
@@ -89,8 +91,10 @@ First review
      - medium
      - DAC and preamplifiers settle in cascade in the same half clock.
      - Latch input within 0.25 LSB by T/2 - 2 ns at ss_cold.
-     - dc bench prints the bit-cycle residue; dc2m stretch row; model time
-       constants not yet
+     - dc bench prints the bit-cycle residue; dc2m stretch row; the model's
+       comparator sees top through the DAC's settling and the preamplifier
+       chain's bandwidth (tau_dac_s, tau_preamp_s), linear, so it is used
+       at 1 MS/s only (design notes, Linear settling in the model at 32 MHz)
    * - R11
      - high
      - Storage ending with the TGs rather than the top switch refers the
@@ -134,8 +138,10 @@ Second review
        carry error (about 0.3 LSB).
      - In calibration the top and lsbtop resets open half a clock before
        storage ends. Conversions keep the shared edge.
-     - calibration_reset_before_storage row (dc bench); the reset charge in
-       the model's weighing offset not yet
+     - calibration_reset_before_storage row (dc bench); the model puts the
+       reset charges (q_top_reset, q_lsbtop_reset, from the reset deck) on
+       top and lsbtop when the switches open, so its weighing stores them
+       and its conversions do not (dnl and model_agreement rows)
    * - S3
      - high
      - A boosted gate at vin + vccd while a plate is still at 0 V puts up to
@@ -241,7 +247,18 @@ from `make carry-mc` (doc/crossings.rst).
        term by √2 again overstates its noise.
      - The row is vin_rms_lsb with the stored term in it, and the model is
        to take it as printed.
-     - comparator_noise row; the model's parameter list is not built yet
+     - comparator_noise row; the model's noise_v is vin_rms_uv of the noise
+       deck as printed (model.params of each run)
+   * - W3
+     - medium
+     - A fault planted as a bridge on the schematic moves nothing once the
+       benches simulate the extracted DAC, and agree cannot catch a fault
+       that moves the model and the transistors alike.
+     - The planted model fault is the l2 driver's input drawn on lb3 in
+       albedo_drv, which the model sees through its DAC deck (weights are
+       read through the drivers).
+     - fault lsb_driver_neighbour_input fails the sndr row (spectrum bench
+       at tt: 42.8 dB against 56, before the sign-off run)
    * - W4
      - high
      - Letting the new bit rise before the old falls lifts top toward

@@ -1,0 +1,111 @@
+"""Writes the results table (generated text) into README.md and doc/datasheet.rst between their
+'results table' markers, from the values.csv of the last `signoff run` of both configurations.
+Run from the project root: python3 doc/results_table.py"""
+import csv
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = [ROOT / "build/signoff/albedo_cdac/spec/values.csv", ROOT / "build/signoff/albedo/spec/values.csv"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+EXTRACTED = "transistors, extracted DAC"
+SCHEMATIC = "transistors, schematic"
+MODEL = "model, extracted DAC"
+
+# row, what it is, limit, source, digits
+ROWS = [
+    ("carry_step", "carry step error after calibration", "≤ 0.5 LSB", EXTRACTED, 3),
+    ("carry_step_mismatch", "the same, 10 mismatch samples", "≤ 0.5 LSB", EXTRACTED, 3),
+    ("carry_step_dac", "carry step error, DAC and drivers alone, trim 16", "≤ 0.5 LSB", EXTRACTED, 3),
+    ("dc_codes", "DC set (0.1, 1.4, 0.1, 0.55, 0.95 V) against ideal", "≤ 2 LSB", EXTRACTED, 2),
+    ("cal_time", "reset release to ready", "≤ 4 µs", EXTRACTED, 3),
+    ("comparator_noise", "comparator input noise, estimate from .noise", "≤ 0.3 LSB rms", SCHEMATIC, 3),
+    ("dnl", "DNL after calibration, 30 mismatch samples", "≤ 0.75 LSB", MODEL, 3),
+    ("inl", "INL (end-point) after calibration, 30 samples", "≤ 1 LSB", MODEL, 3),
+    ("sndr", "SNDR, 489 kHz at -0.5 dBFS, 1 MS/s", "≥ 56 dB", MODEL, 1),
+    ("analog_power", "vdda, vref and vcm power at 1 MS/s", "≤ 250 µW at tt", EXTRACTED, 1),
+    ("sine_tt", "16 conversions of a 0.49 MHz sine, worst residual", "≤ 2 LSB", EXTRACTED, 3),
+    ("bias_startup", "bias start-up from zero", "≤ 2 µs", SCHEMATIC, 3),
+    ("model_agreement", "model against transistors on the DC set", "≤ 1 LSB", "model and transistors", 0),
+    ("logic_bench", "failed checks of the controller's testbench", "0", "RTL and model", 0),
+    ("logic_reset", "controller outputs unknown after reset (Icarus)", "0", "RTL", 0),
+    ("flow_setup_slack", "setup slack, routed, slow and fast, 5 % derate", "≥ 0 ns", "routed controller", 2),
+    ("flow_hold_slack", "hold slack, routed, slow and fast, 5 % derate", "≥ 0 ns", "routed controller", 2),
+    ("flow_violations", "detailed-route DRC violations", "0", "routed controller", 0),
+    ("sndr_stretch", "SNDR (stretch)", "≥ 58 dB", MODEL, 1),
+    ("dc_codes_2msps", "DC set at 2 MS/s, 32 MHz clock (stretch)", "≤ 2 LSB", EXTRACTED, 2),
+    ("flow_setup_slack_32mhz", "setup slack at 32 MHz (own, stretch)", "≥ 0 ns", "routed controller", 2),
+    ("flow_hold_slack_32mhz", "hold slack at 32 MHz (own, stretch)", "≥ 0 ns", "routed controller", 2),
+    ("phase_order", "least gap between phase steps (own)", "≥ 10 ns", EXTRACTED, 1),
+    ("calibration_reset_before_storage", "resets open before storage ends in a slot (own)", "≥ 30 ns", EXTRACTED, 1),
+    ("tracking_full_step", "1.5 V step settled in the tracking window (own)", "≤ 0.1 LSB", SCHEMATIC, 7),
+    ("sampler_ron_flatness", "on-resistance change over 0 to 1.5 V (own)", "≤ 100 Ω", SCHEMATIC, 1),
+    ("boost_stress", "boost margin below vccd (own)", "≥ 0 V", EXTRACTED, 3),
+    ("switch_stress", "input switch stress margin below vccd (own)", "≥ 0 V", EXTRACTED, 3),
+    ("node_range", "top and MSB plates inside 0 and vdda (own)", "≥ 0 V", EXTRACTED, 3),
+    ("latch_decision_time", "latch decision from ±0.1 mV (own)", "≤ 10 ns", SCHEMATIC, 2),
+    ("offset_after_storage", "offset after storage, 3σ of 10 samples (own, stretch)", "≤ 0.15 LSB", SCHEMATIC, 3),
+]
+
+
+def read_values():
+    values = {}
+    for path in RUNS:
+        if not path.is_file():
+            sys.exit(f"results_table: {path} is missing; run the sign-off first")
+        with open(path) as table:
+            for record in csv.DictReader(table):
+                values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return values
+
+
+def cells(entries, digits, larger_is_worse):
+    if not entries:
+        return None
+    by_corner = {where: value for where, value in entries if where in CORNERS}
+    samples = [value for where, value in entries if "sample" in where or "sigma" in where]
+    if samples:
+        worst = max(samples, key=abs) if "sigma" in entries[0][0] else (max(samples) if larger_is_worse else min(samples))
+        label = "3σ" if "sigma" in entries[0][0] else f"worst of {len(samples)}"
+        return [f"{label}: {worst:.{digits}f}", "", ""]
+    return [f"{by_corner[corner]:.{digits}f}" if corner in by_corner else "" for corner in CORNERS]
+
+
+def table(values):
+    rows = []
+    for name, about, limit, source, digits in ROWS:
+        larger_is_worse = limit.startswith("≤") or limit == "0"
+        found = cells(values.get(name, []), digits, larger_is_worse)
+        rows.append([f"{name} ({about})", limit] + (found or ["not run", "", ""]) + [source])
+    return rows
+
+
+def markdown(rows):
+    lines = ["| row | limit | tt | ss_cold | ff_hot | source |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def list_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 12 12 12 12 18", ""]
+    for row in [["row", "limit", "tt", "ss_cold", "ff_hot", "source"]] + rows:
+        lines.append("   * - " + (row[0] or " "))
+        lines += ["     - " + (cell or " ") for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def replace(path, text):
+    content = path.read_text()
+    pattern = re.compile(r"(results table: generated by doc/results_table\.py.*?\n)(.*?)(\n[^\n]*end of results table)",
+                         re.S)
+    if not pattern.search(content):
+        sys.exit(f"results_table: no results table markers in {path}")
+    path.write_text(pattern.sub(lambda match: match.group(1) + "\n" + text + "\n" + match.group(3), content))
+
+
+if __name__ == "__main__":
+    rows = table(read_values())
+    replace(ROOT / "README.md", markdown(rows))
+    replace(ROOT / "doc" / "datasheet.rst", list_table(rows))
