@@ -11,10 +11,12 @@ MODEL_SOURCES := rtl/albedo_ctrl.sv model/albedo_afe_model.sv model/albedo_adc_m
 RTL := rtl/albedo_ctrl.sv rtl/albedo_ctrl_cosim.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/albedo_cdac.gds
+LOGIC_SOURCES := rtl/albedo_ctrl.sv model/albedo_afe_model.sv model/albedo_adc_model.sv benches/logic_tb.sv
+LOGIC := build/logic/logic_tb build/logic/logic_reset.vvp
 
-.PHONY: all deps tools netlist cosim model layout lint unit test signoff bench crossings carry-mc clean
+.PHONY: all deps tools netlist cosim model logic layout lint unit test signoff bench crossings carry-mc clean
 
-all: netlist cosim model layout
+all: netlist cosim model logic layout
 
 deps: $(VENV)/installed
 
@@ -69,6 +71,20 @@ $(MODEL): $(MODEL_SOURCES) | tools
 	  -Wno-ZERODLY --top-module albedo_model_tb --Mdir build/model/obj -o albedo_model $(MODEL_SOURCES) \
 	  > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 	cp build/model/obj/albedo_model $@
+
+logic: $(LOGIC)
+
+# the controller's self-checking bench around the model, and its reset test in Icarus
+build/logic/logic_tb: $(LOGIC_SOURCES)
+	@rm -rf build/logic/obj && mkdir -p build/logic
+	verilator --binary --timing --timescale 1ns/1ps -j 2 -Wall -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-PROCASSINIT \
+	  -Wno-ZERODLY --top-module logic_tb --Mdir build/logic/obj -o logic_tb $(LOGIC_SOURCES) \
+	  > build/logic/verilator.log 2>&1 || { cat build/logic/verilator.log; exit 1; }
+	cp build/logic/obj/logic_tb $@
+
+build/logic/logic_reset.vvp: benches/logic_reset_tb.sv rtl/albedo_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s logic_reset_tb -o $@ benches/logic_reset_tb.sv rtl/albedo_ctrl.sv
 
 lint: | tools
 	verilator --lint-only -Wall --top-module albedo_ctrl rtl/albedo_ctrl.sv

@@ -38,10 +38,11 @@ and latch are still schematics (xschem netlists with junction areas and
 estimated wire loads), and so is the comparator-only bench. The source
 column says which. The corners are those of the specification: tt (1.8 V,
 27 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C). Mismatch rows
-use 10 fixed-seed samples at tt. Rows on the real-number model, the
-controller's logic bench and its layout flow are not built yet and are
-listed in `signoff/pending`. The drawn DAC signs off (SIGNOFF PASS), and
-the converter ends SIGNOFF OPEN.
+use 10 fixed-seed samples at tt. Rows on the real-number model and the
+controller's layout flow are not built yet and are listed in
+`signoff/pending`. The controller's logic bench came after that run and is
+reported below the tables. The drawn DAC signs off (SIGNOFF PASS), and the
+converter ends SIGNOFF OPEN.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -90,6 +91,28 @@ and the bridge is drawn at 10 by 12.385 µm (255.1 fF) so that code 16 stays
 the centre. The planted faults are caught: the bias start-up branch left
 unconnected fails bias_startup at every corner (settle_us 3.9 µs), and the
 bridge drawn at its ideal value fails LVS of the drawn DAC.
+
+The logic bench drives the ports of the controller around the real-number
+model, with the nominal parameter set of tests/cases/nominal_model.params,
+and runs a reset test of the controller alone in Icarus. It was run alone
+(`signoff sim signoff/albedo.toml logic`, 2026-12-25), not yet in a whole
+run, and met both of its rows:
+
+| figure | value | source |
+|---|---|---|
+| logic_bench: failed checks | 0 | logic bench, model |
+| logic_reset: unknown output samples after reset, of 11,634 | 0 | logic bench, Icarus |
+| DC conversions within 0.259 LSB of floor(vin/LSB), including overrange | 99 | logic bench, model |
+| eoc intervals of 16 clocks while start is high | 94 | logic bench, model |
+| trim code found in each of three calibrations, and ideal for the set | 16 | logic bench, model |
+| reset release to ready, µs | 2.856 | logic bench, model |
+| driver contentions in the model | 0 | logic bench, model |
+
+Test mode, start held low, and rst_n dropped in a conversion and in a trim
+slot are checked in the same run. The bench takes about 1 s, and its build
+with Verilator about 25 s on 2 cores. With the trim bit kept on the wrong
+comparator sense (the planted fault trim_sense_inverted, applied by hand to
+a copy) the search finds code 0 and logic_bench fails with 62 failed checks.
 
 Short block benches at the crossings of the specification's ranges, the
 extracted DAC at those crossings and a 50-sample carry run are outside CI
