@@ -401,3 +401,16 @@ the dc set within 1.23 LSB and leave 0.60 LSB at the latch input. The
 preamplifiers saturate on the first bit steps and recover faster than a
 linear chain would, which the model does not hold. The model is therefore
 used at 1 MS/s only, and the 32 MHz rows stay on transistors. Not fixed.
+
+Model sampling the input at the boost edge
+------------------------------------------
+
+The logic bench found that the model could return the code of an input
+that had moved during tracking. The model evaluates only when a control
+moves, and at the sampling edge it froze the charge of top from plate
+voltages that it had last set when bst rose, two and a half clocks
+earlier. A step of the input from 0.2 to 1.2 V after bst rose converted to
+136, the code of 0.2 V (nominal parameter set, storage ending before the
+resets). Ramps and sines saw only a constant delay. The model now brings
+the MSB plates to the present input, with its tracking lag, before any
+edge is applied while the gates are on.

@@ -33,7 +33,7 @@ module albedo_afe_model (
   real v_plate[Plates];
   real v_top, v_lsbtop, q_top, q_lsbtop;
   real v_stored;
-  logic top_held, lsbtop_held, storing;
+  logic top_held, lsbtop_held, storing, gates_on;
   logic last_clk_cmp;
   real step_at_ns[2], step_v[2];
   int contentions, decisions;
@@ -219,6 +219,14 @@ module albedo_afe_model (
   task automatic update();
     logic stores_now, reset_first;
     real v_before, v_seen;
+
+    // the plates followed the input up to this edge if the gates were on
+    if (gates_on) begin
+      for (int k = 0; k < 6; k++) v_plate[k] = vin - tau(vin) * vin_slope;
+      settle();
+    end
+    gates_on = trk;
+
     stores_now = storing && !oos;
     reset_first = storage_after_reset_s > 0.0;
     storing = oos;
@@ -266,6 +274,7 @@ module albedo_afe_model (
     top_held = 1'b1;
     lsbtop_held = 1'b1;
     storing = 1'b1;
+    gates_on = 1'b0;
     last_clk_cmp = 1'b0;
     contentions = 0;
     decisions = 0;

@@ -92,6 +92,28 @@ the centre. The planted faults are caught: the bias start-up branch left
 unconnected fails bias_startup at every corner (settle_us 3.9 µs), and the
 bridge drawn at its ideal value fails LVS of the drawn DAC.
 
+The logic bench drives the ports of the controller around the real-number
+model, with the nominal parameter set of tests/cases/nominal_model.params,
+and runs a reset test of the controller alone in Icarus. It was run alone
+(`signoff sim signoff/albedo.toml logic`, 2026-12-25), not yet in a whole
+run, and met both of its rows:
+
+| figure | value | source |
+|---|---|---|
+| logic_bench: failed checks | 0 | logic bench, model |
+| logic_reset: unknown output samples after reset, of 11,634 | 0 | logic bench, Icarus |
+| DC conversions within 0.259 LSB of floor(vin/LSB), including overrange | 99 | logic bench, model |
+| eoc intervals of 16 clocks while start is high | 94 | logic bench, model |
+| trim code found in each of three calibrations, and ideal for the set | 16 | logic bench, model |
+| reset release to ready, µs | 2.856 | logic bench, model |
+| driver contentions in the model | 0 | logic bench, model |
+
+Test mode, start held low, and rst_n dropped in a conversion and in a trim
+slot are checked in the same run. The bench takes about 1 s, and its build
+with Verilator about 25 s on 2 cores. With the trim bit kept on the wrong
+comparator sense (the planted fault trim_sense_inverted, applied by hand to
+a copy) the search finds code 0 and logic_bench fails with 62 failed checks.
+
 Short block benches at the crossings of the specification's ranges, the
 extracted DAC at those crossings and a 50-sample carry run are outside CI
 (`make crossings`, `make carry-mc`). Their results are in doc/crossings.rst.
