@@ -261,7 +261,7 @@ def agree(env):
 
 def main():
     parser = argparse.ArgumentParser(description="model benches on parameters from block simulations")
-    parser.add_argument("bench", choices=["linearity", "spectrum", "agree", "params"])
+    parser.add_argument("bench", choices=["linearity", "spectrum", "agree"])
     args = parser.parse_args()
     env = corner()
     try:
@@ -269,11 +269,8 @@ def main():
             linearity(env)
         elif args.bench == "spectrum":
             spectrum_bench(env)
-        elif args.bench == "agree":
-            agree(env)
         else:
-            path, _ = characterise(env)
-            print(f"parameters = {len(path.read_text().splitlines())}")
+            agree(env)
     except (BenchError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

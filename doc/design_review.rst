@@ -100,14 +100,17 @@ First review
      - Storage ending with the TGs rather than the top switch refers the
        decision to the input's slope and the TGs' charge.
      - Storage ends on the top-switch edge, which is the sampling instant.
-     - dc bench (store_after_sample_ns is 0); logic bench not yet
+     - dc bench (store_after_sample_ns is 0); logic bench (storage ends on
+       the top switch's edge while tracking, gates and drivers at least
+       10 ns apart)
    * - R12
      - medium
      - A calibration slot with the conversion's edge convention fires the
        latch while resets, drivers and trim move.
      - The slot is fixed edge by edge, and nothing moves while the latch
        clock is high.
-     - carry bench; logic bench assertion not yet
+     - carry bench; logic bench (no reset, driver or trim control moves
+       while the latch clock is high or as it rises)
 
 Second review
 -------------
@@ -257,8 +260,8 @@ from `make carry-mc` (doc/crossings.rst).
      - The planted model fault is the l2 driver's input drawn on lb3 in
        albedo_drv, which the model sees through its DAC deck (weights are
        read through the drivers).
-     - fault lsb_driver_neighbour_input fails the sndr row (spectrum bench
-       at tt: 42.8 dB against 56, before the sign-off run)
+     - fault lsb_driver_neighbour_input fails the sndr row (spectrum bench,
+       42.8 dB at every corner against 56, sign-off run of 2026-12-25)
    * - W4
      - high
      - Letting the new bit rise before the old falls lifts top toward

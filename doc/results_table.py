@@ -20,28 +20,28 @@ ROWS = [
     ("carry_step", "carry step error after calibration", "≤ 0.5 LSB", EXTRACTED, 3),
     ("carry_step_mismatch", "the same, 10 mismatch samples", "≤ 0.5 LSB", EXTRACTED, 3),
     ("carry_step_dac", "carry step error, DAC and drivers alone, trim 16", "≤ 0.5 LSB", EXTRACTED, 3),
-    ("dc_codes", "DC set (0.1, 1.4, 0.1, 0.55, 0.95 V) against ideal", "≤ 2 LSB", EXTRACTED, 2),
+    ("dc_codes", "DC set of 0.1, 1.4, 0.1, 0.55 and 0.95 V against ideal", "≤ 2 LSB", EXTRACTED, 2),
     ("cal_time", "reset release to ready", "≤ 4 µs", EXTRACTED, 3),
     ("comparator_noise", "comparator input noise, estimate from .noise", "≤ 0.3 LSB rms", SCHEMATIC, 3),
     ("dnl", "DNL after calibration, 30 mismatch samples", "≤ 0.75 LSB", MODEL, 3),
-    ("inl", "INL (end-point) after calibration, 30 samples", "≤ 1 LSB", MODEL, 3),
+    ("inl", "end-point INL after calibration, 30 samples", "≤ 1 LSB", MODEL, 3),
     ("sndr", "SNDR, 489 kHz at -0.5 dBFS, 1 MS/s", "≥ 56 dB", MODEL, 1),
     ("analog_power", "vdda, vref and vcm power at 1 MS/s", "≤ 250 µW at tt", EXTRACTED, 1),
     ("sine_tt", "16 conversions of a 0.49 MHz sine, worst residual", "≤ 2 LSB", EXTRACTED, 3),
     ("bias_startup", "bias start-up from zero", "≤ 2 µs", SCHEMATIC, 3),
     ("model_agreement", "model against transistors on the DC set", "≤ 1 LSB", "model and transistors", 0),
     ("logic_bench", "failed checks of the controller's testbench", "0", "RTL and model", 0),
-    ("logic_reset", "controller outputs unknown after reset (Icarus)", "0", "RTL", 0),
+    ("logic_reset", "controller outputs unknown after reset, in Icarus", "0", "RTL", 0),
     ("flow_setup_slack", "setup slack, routed, slow and fast, 5 % derate", "≥ 0 ns", "routed controller", 2),
     ("flow_hold_slack", "hold slack, routed, slow and fast, 5 % derate", "≥ 0 ns", "routed controller", 2),
     ("flow_violations", "detailed-route DRC violations", "0", "routed controller", 0),
     ("sndr_stretch", "SNDR (stretch)", "≥ 58 dB", MODEL, 1),
-    ("dc_codes_2msps", "DC set at 2 MS/s, 32 MHz clock (stretch)", "≤ 2 LSB", EXTRACTED, 2),
+    ("dc_codes_2msps", "DC set at 2 MS/s with a 32 MHz clock (stretch)", "≤ 2 LSB", EXTRACTED, 2),
     ("flow_setup_slack_32mhz", "setup slack at 32 MHz (own, stretch)", "≥ 0 ns", "routed controller", 2),
     ("flow_hold_slack_32mhz", "hold slack at 32 MHz (own, stretch)", "≥ 0 ns", "routed controller", 2),
     ("phase_order", "least gap between phase steps (own)", "≥ 10 ns", EXTRACTED, 1),
     ("calibration_reset_before_storage", "resets open before storage ends in a slot (own)", "≥ 30 ns", EXTRACTED, 1),
-    ("tracking_full_step", "1.5 V step settled in the tracking window (own)", "≤ 0.1 LSB", SCHEMATIC, 7),
+    ("tracking_full_step", "1.5 V step settled in the tracking window (own)", "≤ 0.1 LSB", SCHEMATIC, None),
     ("sampler_ron_flatness", "on-resistance change over 0 to 1.5 V (own)", "≤ 100 Ω", SCHEMATIC, 1),
     ("boost_stress", "boost margin below vccd (own)", "≥ 0 V", EXTRACTED, 3),
     ("switch_stress", "input switch stress margin below vccd (own)", "≥ 0 V", EXTRACTED, 3),
@@ -62,6 +62,19 @@ def read_values():
     return values
 
 
+def number(value, digits):
+    return f"{value:.1e}" if digits is None else f"{value:.{digits}f}"
+
+
+def open_rows():
+    rows = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if key.startswith("albedo:spec:"):
+            rows.add(key.split(":")[2])
+    return rows
+
+
 def cells(entries, digits, larger_is_worse):
     if not entries:
         return None
@@ -70,28 +83,42 @@ def cells(entries, digits, larger_is_worse):
     if samples:
         worst = max(samples, key=abs) if "sigma" in entries[0][0] else (max(samples) if larger_is_worse else min(samples))
         label = "3σ" if "sigma" in entries[0][0] else f"worst of {len(samples)}"
-        return [f"{label}: {worst:.{digits}f}", "", ""]
-    return [f"{by_corner[corner]:.{digits}f}" if corner in by_corner else "" for corner in CORNERS]
+        return [f"{label}: {number(worst, digits)}", "", ""]
+    return [number(by_corner[corner], digits) if corner in by_corner else "" for corner in CORNERS]
+
+
+HEADER = ["row", "what it measures", "limit", "tt", "ss_cold", "ff_hot", "source", "status"]
 
 
 def table(values):
     rows = []
+    pending = open_rows()
     for name, about, limit, source, digits in ROWS:
         larger_is_worse = limit.startswith("≤") or limit == "0"
         found = cells(values.get(name, []), digits, larger_is_worse)
-        rows.append([f"{name} ({about})", limit] + (found or ["not run", "", ""]) + [source])
+        judged = [abs(value) if "sigma" in where else value for where, value in values.get(name, [])]
+        bound = float(re.sub(r"[^0-9.]", " ", limit).split()[0])
+        met = all(value <= bound for value in judged) if larger_is_worse else all(value >= bound for value in judged)
+        status = "met" if met else "missed"
+        if "stretch" in about:
+            status = f"stretch, {status}"
+        if name in pending:
+            status += ", in signoff/pending"
+        if not found:
+            status = "not run"
+        rows.append([name, about, limit] + (found or ["", "", ""]) + [source, status])
     return rows
 
 
 def markdown(rows):
-    lines = ["| row | limit | tt | ss_cold | ff_hot | source |", "|---|---|---|---|---|---|"]
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return "\n".join(lines)
 
 
 def list_table(rows):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 12 12 12 12 18", ""]
-    for row in [["row", "limit", "tt", "ss_cold", "ff_hot", "source"]] + rows:
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 16 30 10 9 9 9 12 10", ""]
+    for row in [HEADER] + rows:
         lines.append("   * - " + (row[0] or " "))
         lines += ["     - " + (cell or " ") for cell in row[1:]]
     return "\n".join(lines)
@@ -108,8 +135,8 @@ def linearity_rows():
             if value:
                 figures.setdefault(name.strip(), []).append(float(value))
     rows = []
-    for about, before, after in [("worst |DNL|, LSB", "dnl_precal_worst_lsb", "dnl_worst_lsb"),
-                                 ("worst |INL| (end-point), LSB", "inl_precal_worst_lsb", "inl_worst_lsb")]:
+    for about, before, after in [("worst DNL magnitude, LSB", "dnl_precal_worst_lsb", "dnl_worst_lsb"),
+                                 ("worst end-point INL magnitude, LSB", "inl_precal_worst_lsb", "inl_worst_lsb")]:
         for statistic, pick in [("mean", lambda v: sum(v) / len(v)), (f"worst of {len(logs)}", max)]:
             rows.append([f"{about}, {statistic}", f"{pick(figures[before]):.3f}", f"{pick(figures[after]):.3f}"])
     trims = sorted(set(int(value) for value in figures["trim_code"]))
