@@ -138,7 +138,10 @@ extracted DAC at those crossings and a 50-sample carry run are outside CI
 CPU time: one whole-circuit dc run at tt (about 9 µs of transient with the
 co-simulated controller) takes about 4 minutes of CPU time (`make bench`).
 A model bench takes about one minute, almost all of it in its block
-simulations, and the agree bench adds one whole-circuit dc run.
+simulations, and the agree bench adds one whole-circuit dc run. The whole
+CI run, from a clean clone with an empty HOME (`bash .ci/run`, both
+sign-off configurations), took 20.8 minutes on 8 cores (113 minutes of CPU
+time) and gave the same values.csv as the run above.
 `make crossings` and `make carry-mc` took about 7 and 59 minutes on 3 cores
 (JOBS=3).
 
