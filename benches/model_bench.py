@@ -50,6 +50,43 @@ def corner():
         raise BenchError(f"{missing} is not set: run this through signoff") from None
 
 
+def kit_cells(env):
+    return env["pdk"] / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def figures_of(text):
+    """The 'name = number' lines of a log; other lines are skipped."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def read_params(path):
+    """The values of a model parameter file, by name."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and not fields[0].startswith("#"):
+            values[fields[0]] = float(fields[1])
+    return values
+
+
+def carry_error(values, trim):
+    """Carry error at a multiple of 32, in LSB, from the DAC's capacitances at one trim code in conversion."""
+    c_lsbtop = values["c_lsbtop_total"] + values["c_trim_th"]
+    c_lsbtop += sum(values[f"c_trim_{name}"] for bit, name in enumerate(TRIMS[:5]) if trim >> (4 - bit) & 1)
+    # top's response to a plate through the bridge, relative to a plate on top
+    through = values["c_bridge"] / c_lsbtop
+    array = sum(values[f"c_lsbtop_{name}"] for name in PLATES[6:11]) * through
+    return (values["c_top_b5"] - array) / (values["c_lsbtop_l0"] * through) - 1
+
+
 def simulate(env, name, includes):
     """Run one ngspice deck made of the corner's header, its cells and the given files."""
     deck = env["dir"] / f"{name}.sp"
@@ -66,15 +103,7 @@ def simulate(env, name, includes):
     errors = [line for line in text.splitlines() if line.startswith("Error") or "error:" in line.lower()]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): {errors[:3]}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
+    return figures_of(text)
 
 
 def need(figures, name, deck):
@@ -100,8 +129,7 @@ def with_root(env, path):
 
 
 def characterise(env):
-    kit_cells = env["pdk"] / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    levels = [kit_cells, ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice"]
+    levels = [kit_cells(env), ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice"]
     bench = ROOT / "benches"
     params = []
 
@@ -141,14 +169,15 @@ def characterise(env):
         "oos after rtop at half supply, one controller edge")
     add("tau_dac_s", need(reset, "tau_dac_s", "reset"), "top settling to 0.1 % after the drivers engage, over ln(1000)")
 
-    sampler = simulate(env, "sampler", [kit_cells, bench / "model_sampler.spice"])
+    sampler = simulate(env, "sampler", [kit_cells(env), bench / "model_sampler.spice"])
     for index in range(LEVELS):
         add(f"sampler_level_{index}", need(sampler, f"sampler_level_{index}", "sampler"), "input level")
         add(f"ron_branch_{index}", need(sampler, f"ron_branch_{index}", "sampler"),
             "b9 transmission gate, boosted")
     add("ron_top", need(sampler, "ron_top", "sampler"), "top switch at vcm")
 
-    offset = simulate(env, "offset", [kit_cells, ROOT / "spice/albedo_cmp.spice", bench / "offset_search.spice"])
+    offset = simulate(env, "offset", [kit_cells(env), ROOT / "spice/albedo_cmp.spice",
+                                      bench / "offset_search.spice"])
     add("offset_v", need(offset, "offset_lsb", "offset") * 1.5 / 1024, "comparator offset after storage")
     noise = simulate(env, "noise", [ROOT / "spice/albedo_cmp.spice", bench / "noise_estimate.spice"])
     add("noise_v", need(noise, "vin_rms_uv", "noise") * 1e-6,
@@ -172,11 +201,9 @@ def run_model(env, params, name, plusargs):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "$finish" not in text:
         raise BenchError(f"model run {name} failed ({result.returncode}): {text[-400:]}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = figures_of(text)
+    for figure in ["cal_time_us", "trim_code"]:
+        need(figures, figure, name)
     if need(figures, "contentions", name) != 0:
         raise BenchError(f"model run {name}: driver contention in the model")
     return codes, figures
@@ -227,11 +254,10 @@ def spectrum_bench(env):
 
 def agree(env):
     params, _ = characterise(env)
-    kit_cells = env["pdk"] / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     clock = env["dir"] / "clock.spice"
     clock.write_text(f".param tclk={CLOCK_NS}n\n")
     bench = ROOT / "benches"
-    transistors = simulate(env, "dc", [kit_cells, ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice",
+    transistors = simulate(env, "dc", [kit_cells(env), ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice",
                                        with_root(env, ROOT / "spice/albedo_adc.spice"), clock,
                                        with_root(env, bench / "dc_set.spice"), bench / "albedo_frame.spice"])
     inputs, circuit = [], []

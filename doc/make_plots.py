@@ -12,40 +12,17 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from adcmeas import code_density, read_codes, spectrum  # noqa: E402
+from model_bench import carry_error, read_params  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "albedo" / "spec"
-LSB_ARRAY = ["l4", "l3", "l2", "l1", "l0"]
-TRIMS = ["t4", "t3", "t2", "t1", "t0"]
 
 
 def codes(path):
     count = sum(1 for line in path.read_text().splitlines() if line.strip())
     return read_codes(path, count)
-
-
-def parameters(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and not fields[0].startswith("#"):
-            values[fields[0]] = float(fields[1])
-    return values
-
-
-def carry_error(values, trim):
-    """Carry error at a multiple of 32, in LSB, from the DAC's capacitances at one trim code."""
-    c_ll = values["c_lsbtop_total"] + values["c_trim_th"]
-    for bit, name in enumerate(TRIMS):
-        if trim >> (4 - bit) & 1:
-            c_ll += values[f"c_trim_{name}"]
-    # top's response to a plate through the bridge, relative to a direct plate
-    through = values["c_bridge"] / c_ll
-    unit = values["c_lsbtop_l0"] * through
-    msb = values["c_top_b5"]
-    lsb_array = sum(values[f"c_lsbtop_{name}"] for name in LSB_ARRAY) * through
-    return (msb - lsb_array) / unit - 1
 
 
 def linearity_plot():
@@ -92,7 +69,7 @@ def trim_plot():
     figure, axis = plt.subplots(figsize=(7, 3.5))
     trims = np.arange(32)
     for sample in sorted((RUNS / "linearity").glob("tt_sample_*"), key=lambda p: int(p.name.split("_")[-1])):
-        values = parameters(sample / "model.params")
+        values = read_params(sample / "model.params")
         found = None
         for line in (sample / "command.log").read_text().splitlines():
             if line.startswith("trim_code ="):

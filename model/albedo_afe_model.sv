@@ -157,9 +157,14 @@ module albedo_afe_model (
     return q;
   endfunction
 
+  // what the MSB plates hold while the gates are on
+  function automatic real tracked_input();
+    return vin - tau(vin) * vin_slope;
+  endfunction
+
   task automatic drive_plates();
     real sampled;
-    sampled = vin - tau(vin) * vin_slope;
+    sampled = tracked_input();
     for (int k = 0; k < 6; k++) begin
       logic p_on, n_on;
       p_on = !pg[5-k];
@@ -222,7 +227,7 @@ module albedo_afe_model (
 
     // the plates followed the input up to this edge if the gates were on
     if (gates_on) begin
-      for (int k = 0; k < 6; k++) v_plate[k] = vin - tau(vin) * vin_slope;
+      for (int k = 0; k < 6; k++) v_plate[k] = tracked_input();
       settle();
     end
     gates_on = trk;

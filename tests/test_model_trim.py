@@ -1,26 +1,16 @@
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model_bench import carry_error, read_params  # noqa: E402
+
 MODEL = ROOT / "build" / "model" / "albedo_model"
 NOMINAL = ROOT / "tests" / "cases" / "nominal_model.params"
-TRIMS = ["t4", "t3", "t2", "t1", "t0"]
-LSB_ARRAY = ["l4", "l3", "l2", "l1", "l0"]
-
-
-def load(path):
-    lines = [line.split() for line in path.read_text().splitlines()]
-    return {fields[0]: float(fields[1]) for fields in lines if len(fields) >= 2 and not fields[0].startswith("#")}
-
-
-def carry_error(values, trim):
-    c_lsbtop = values["c_lsbtop_total"] + values["c_trim_th"]
-    c_lsbtop += sum(values[f"c_trim_{name}"] for bit, name in enumerate(TRIMS) if trim >> (4 - bit) & 1)
-    through = values["c_bridge"] / c_lsbtop
-    array = sum(values[f"c_lsbtop_{name}"] for name in LSB_ARRAY) * through
-    return (values["c_top_b5"] - array) / (values["c_lsbtop_l0"] * through) - 1
 
 
 def found_trim(values, folder):
@@ -39,7 +29,7 @@ def found_trim(values, folder):
 @pytest.mark.parametrize("extra_ff", [-700, -350, -100, 0, 150, 400, 800])
 def test_search_rounds_to_the_nearest_code(extra_ff, tmp_path):
     assert MODEL.is_file(), "build the model first (make model)"
-    values = load(NOMINAL)
+    values = read_params(NOMINAL)
     values.update(noise_v=0.0, offset_v=0.0, q_top_reset=0.0, q_lsbtop_reset=0.0)
     values["c_lsbtop_total"] += extra_ff * 1e-15
     errors = [carry_error(values, trim) for trim in range(32)]
@@ -52,7 +42,7 @@ def test_search_rounds_to_the_nearest_code(extra_ff, tmp_path):
 
 
 def test_carry_error_sign_and_size():
-    values = load(NOMINAL)
+    values = read_params(NOMINAL)
     # a heavier lsbtop lowers the LSB weight, so the carry error rises at every code
     heavier = dict(values, c_lsbtop_total=values["c_lsbtop_total"] + 257e-15)
     shift = carry_error(heavier, 16) - carry_error(values, 16)
