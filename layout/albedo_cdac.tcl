@@ -22,40 +22,56 @@ proc pin {net layer x y} {
 }
 
 # one capacitor, its capm centred in a square footprint with the corner at x y.
-# The bottom plate has a tab below the capm for its via.
-proc unit {x y plate side net slot} {
+# The bottom plate has a tab below the capm for its via. A shielded unit
+# drops from the tab through a hole in the met2 plane to its met1 plate line.
+proc unit {x y plate side net slot shielded} {
     set inset [expr {floor(($plate - $side) * 100) / 200.0}]
     set cx [expr {$x + $plate / 2.0}]
     set cy [expr {$y + $plate / 2.0}]
     rect mimcap [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $inset + $side}] [expr {$y + $inset + $side}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 1.0}] [expr {$x + $plate + 0.2}] [expr {$y + $plate + 0.2}]
     if {$net eq "vss"} {
-        # ring dummy: both plates to the shield above
+        # ring dummy: both plates to the shield above, and to the plane below
         rect mimcc [expr {$cx - 1.0}] [expr {$cy - 1.0}] [expr {$cx + 1.0}] [expr {$cy + 1.0}]
         rect via3 [expr {$x + 0.6}] [expr {$y - 0.85}] [expr {$x + $plate - 0.6}] [expr {$y - 0.45}]
+        if {$shielded} {
+            rect via2 [expr {$x + 0.6}] [expr {$y - 0.85}] [expr {$x + $plate - 0.6}] [expr {$y - 0.45}]
+        }
         return
     }
     hole m4 $x $y [expr {$x + $plate}] [expr {$y + $plate}]
     rect mimcc [expr {$cx - 1.0}] [expr {$cy - 1.0}] [expr {$cx + 1.0}] [expr {$cy + 1.0}]
     rect m4 [expr {$cx - 1.1}] [expr {$cy - 1.1}] [expr {$cx + 1.1}] [expr {$cy + 1.1}]
     rect via4 [expr {$cx - 0.59}] [expr {$cy - 0.59}] [expr {$cx + 0.59}] [expr {$cy + 0.59}]
+    if {$shielded} {
+        hole m2 [expr {$slot - 0.7}] [expr {$y - 1.9}] [expr {$slot + 0.7}] [expr {$y - 0.05}]
+        rect m2 [expr {$slot - 0.4}] [expr {$y - 1.6}] [expr {$slot + 0.4}] [expr {$y - 0.35}]
+        rect via1 [expr {$slot - 0.2}] [expr {$y - 1.5}] [expr {$slot + 0.2}] [expr {$y - 1.1}]
+    }
     rect via2 [expr {$slot - 0.3}] [expr {$y - 0.85}] [expr {$slot + 0.3}] [expr {$y - 0.45}]
 }
 
 # a common-centroid array of 4 rows by 8 columns, rows listed from the bottom,
 # with optional ring of dummies. Plate lines run in met2 under each column to
 # met1 buses below the array, one bus a net, and each bus has a met2 pin stub.
-proc array {x0 y0 pitch_x pitch_y plate sides pattern nets ring offsets width} {
+# A shielded array keeps its floating plates apart with vss: a met3 fence in
+# the gaps, a met2 plane under the plates, and met1 plate lines under the
+# plane with vss lines between them.
+proc array {x0 y0 pitch_x pitch_y plate sides pattern nets ring offsets width {shielded 0}} {
     global stub_bottom
     set rows [llength $pattern]
     set columns [llength [lindex $pattern 0]]
     set skip [expr {$ring ? 1 : 0}]
     set total_x [expr {$columns + 2 * $skip}]
     set total_y [expr {$rows + 2 * $skip}]
+    set edge_x [expr {$x0 + ($total_x - 1) * $pitch_x + $plate}]
+    set edge_y [expr {$y0 + ($total_y - 1) * $pitch_y + $plate}]
 
     # shield over the gaps, opened over each active capacitor
-    rect m4 [expr {$x0 - 0.8}] [expr {$y0 - 1.8}] \
-        [expr {$x0 + ($total_x - 1) * $pitch_x + $plate + 0.8}] [expr {$y0 + ($total_y - 1) * $pitch_y + $plate + 0.8}]
+    rect m4 [expr {$x0 - 0.8}] [expr {$y0 - 1.8}] [expr {$edge_x + 0.8}] [expr {$edge_y + 0.8}]
+    if {$shielded} {
+        rect m2 [expr {$x0 - 0.2}] [expr {$y0 - 1.0}] [expr {$edge_x + 0.2}] [expr {$edge_y + 0.2}]
+    }
 
     # capacitors
     set lines {}
@@ -66,21 +82,59 @@ proc array {x0 y0 pitch_x pitch_y plate sides pattern nets ring offsets width} {
             set row [expr {$j - $skip}]
             set column [expr {$i - $skip}]
             if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
-                unit $x $y $plate $plate vss 0
+                unit $x $y $plate $plate vss 0 $shielded
                 continue
             }
             set net [lindex $pattern $row $column]
             set order [lsort -unique [lmap r $pattern {lindex $r $column}]]
             set order [lsort -command [list compare_order $nets] $order]
             set slot [expr {$x + [lindex $offsets [lsearch $order $net]]}]
-            unit $x $y $plate [dict get $sides $net] $net $slot
+            unit $x $y $plate [dict get $sides $net] $net $slot $shielded
             dict set lines $slot [list $net $y]
+        }
+    }
+
+    if {$shielded} {
+        # met3 fence in every gap, 1.2 um from the bottom plates (capm.2b),
+        # with vias up to the shield at its crossings
+        set clear [expr {$pitch_x - $plate - 0.4}]
+        for {set i 0} {$i < $total_x - 1} {incr i} {
+            set x [expr {$x0 + $i * $pitch_x + $plate + 0.2 + $clear / 2.0}]
+            rect m3 [expr {$x - 0.3}] [expr {$y0 - 1.0}] [expr {$x + 0.3}] [expr {$edge_y + 0.2}]
+        }
+        for {set j 0} {$j < $total_y - 1} {incr j} {
+            set y [expr {$y0 + $j * $pitch_y + ($plate + 0.2 + $pitch_y - 1.0) / 2.0}]
+            rect m3 [expr {$x0 - 0.2}] [expr {$y - 0.3}] [expr {$edge_x + 0.2}] [expr {$y + 0.3}]
+            for {set i 0} {$i < $total_x - 1} {incr i} {
+                set x [expr {$x0 + $i * $pitch_x + $plate + 0.2 + $clear / 2.0}]
+                rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            }
+        }
+
+        # met1 vss lines between the plate lines of a column and between
+        # columns, tied up to the plane at the middle of every row
+        set between {}
+        for {set k 1} {$k < [llength $offsets]} {incr k} {
+            lappend between [expr {([lindex $offsets [expr {$k - 1}]] + [lindex $offsets $k]) / 2.0}]
+        }
+        lappend between [expr {$plate + ($pitch_x - $plate) / 2.0}]
+        for {set i 0} {$i < $total_x} {incr i} {
+            foreach offset $between {
+                set x [expr {$x0 + $i * $pitch_x + $offset}]
+                if {$x > $edge_x} continue
+                rect m1 [expr {$x - 0.15}] [expr {$y0 - 1.0}] [expr {$x + 0.15}] [expr {$edge_y + 0.2}]
+                for {set j 0} {$j < $total_y} {incr j} {
+                    set cy [expr {$y0 + $j * $pitch_y + $plate / 2.0}]
+                    rect via1 [expr {$x - 0.2}] [expr {$cy - 0.2}] [expr {$x + 0.2}] [expr {$cy + 0.2}]
+                }
+            }
         }
     }
 
     # buses and pin stubs
     set first_column_x [expr {$x0 + $skip * $pitch_x}]
     set gap [expr {$pitch_x - $plate}]
+    set bus_right 0
     foreach net $nets {
         set track [lsearch $nets $net]
         set bus_top [expr {$y0 - 2.0 - 1.6 * $track}]
@@ -91,7 +145,14 @@ proc array {x0 y0 pitch_x pitch_y plate sides pattern nets ring offsets width} {
         dict for {slot entry} $lines {
             lassign $entry owner top_y
             if {$owner ne $net} continue
-            rect m2 [expr {$slot - $width / 2.0}] [expr {$bus_top - 1.0}] [expr {$slot + $width / 2.0}] [expr {$top_y - 0.3}]
+            if {$shielded} {
+                # met1 under the plane, met2 below the array
+                rect m1 [expr {$slot - 0.15}] [expr {$y0 - 1.7}] [expr {$slot + 0.15}] [expr {$top_y - 1.1}]
+                rect via1 [expr {$slot - 0.2}] [expr {$y0 - 1.7}] [expr {$slot + 0.2}] [expr {$y0 - 1.3}]
+                rect m2 [expr {$slot - $width / 2.0}] [expr {$bus_top - 1.0}] [expr {$slot + $width / 2.0}] [expr {$y0 - 1.3}]
+            } else {
+                rect m2 [expr {$slot - $width / 2.0}] [expr {$bus_top - 1.0}] [expr {$slot + $width / 2.0}] [expr {$top_y - 0.3}]
+            }
             rect via1 [expr {$slot - 0.3}] [expr {$bus_middle - 0.3}] [expr {$slot + 0.3}] [expr {$bus_middle + 0.3}]
             set left [expr {min($left, $slot - $width / 2.0)}]
             set right [expr {max($right, $slot + $width / 2.0)}]
@@ -100,6 +161,21 @@ proc array {x0 y0 pitch_x pitch_y plate sides pattern nets ring offsets width} {
         rect m2 [expr {$stub - $width / 2.0}] $stub_bottom [expr {$stub + $width / 2.0}] $bus_top
         rect via1 [expr {$stub - 0.3}] [expr {$bus_middle - 0.3}] [expr {$stub + 0.3}] [expr {$bus_middle + 0.3}]
         pin $net m2 $stub [expr {$stub_bottom + 0.5}]
+        set bus_right [expr {max($bus_right, $right + 0.2)}]
+    }
+
+    if {$shielded} {
+        # met1 vss between neighbouring buses, fed from the plane by a met2
+        # spine under the ring column
+        set spine [expr {$x0 + $plate / 2.0}]
+        set last_track [expr {[llength $nets] - 1}]
+        set lowest [expr {$y0 - 3.3 - 1.6 * ($last_track - 1)}]
+        rect m2 [expr {$spine - 0.3}] [expr {$lowest - 0.3}] [expr {$spine + 0.3}] [expr {$y0 - 0.9}]
+        for {set track 0} {$track < $last_track} {incr track} {
+            set y [expr {$y0 - 3.3 - 1.6 * $track}]
+            rect m1 [expr {$spine - 0.3}] [expr {$y - 0.1}] [expr {$bus_right + 0.5}] [expr {$y + 0.1}]
+            rect via1 [expr {$spine - 0.2}] [expr {$y - 0.2}] [expr {$spine + 0.2}] [expr {$y + 0.2}]
+        }
     }
 }
 
@@ -137,21 +213,25 @@ set unit_slots {1.5 5.0 8.5}
 array 0 0 $pitch_x $pitch_y $unit $sides $msb {b9 b8 b7 b6 b5 bd} 1 $unit_slots 1.0
 array [expr {9 * $pitch_x}] 0 $pitch_x $pitch_y $unit $sides $lsb {l4 l3 l2 l1 l0 lt} 1 $unit_slots 1.0
 
-# trim bank beside the lsb ring, the half step in the slot of the extra unit
-set trim $size(trim)
-set trim_pitch_x [expr {$trim + 1.6}]
-set trim_pitch_y [expr {$trim + 2.4}]
+# trim bank beside the lsb ring, the half step in the slot of the extra unit.
+# Its plates float when their switches are off, so the bank is shielded and
+# ringed to keep each step free of the state of the other bits.
+set trim [tcl::mathfunc::max $size(trim_t4) $size(trim_t3) $size(trim_t2) $size(trim_t1) $size(trim_t0)]
+# gaps wide enough for a 0.6 um fence between the bottom plates and their tabs
+set trim_pitch_x [expr {$trim + 3.4}]
+set trim_pitch_y [expr {$trim + 4.2}]
 set trim_x [expr {18 * $pitch_x + $unit + 1.6}]
 set bank [named $pattern {a t4 b t3 c t2 d t1 e t0 f th}]
-foreach net {t4 t3 t2 t1 t0} { dict set sides $net $trim }
+foreach net {t4 t3 t2 t1 t0} { dict set sides $net $size(trim_$net) }
 dict set sides th $size(half)
-rect m4 [expr {18 * $pitch_x + $unit}] -1.8 $trim_x [expr {3 * $trim_pitch_y + $trim + 0.8}]
-array $trim_x 0 $trim_pitch_x $trim_pitch_y $trim $sides $bank {t4 t3 t2 t1 t0 th} 0 {0.8 2.8 4.8} 0.8
+rect m4 [expr {18 * $pitch_x + $unit}] -1.8 $trim_x [expr {5 * $trim_pitch_y + $trim + 0.8}]
+array $trim_x 0 $trim_pitch_x $trim_pitch_y $trim $sides $bank {t4 t3 t2 t1 t0 th} 1 {0.8 2.8 4.8} 0.8 1
 
 # top and lsbtop in met5 above the shield: one strip over each row, dummy
-# rows too, so that every unit sees the same top-plate wiring. The strips are
-# joined over the outer half of the outer dummy columns, 8 um from the nearest
-# active plate, and meet the bridge above the middle column.
+# rows too (in the trim bank its active rows only), so that every unit sees
+# the same top-plate wiring. The strips are joined over the outer half of the
+# outer dummy columns, 8 um from the nearest active plate, and meet the bridge
+# above the middle column.
 set middle_x [expr {9 * $pitch_x + $unit / 2.0}]
 set top_bar [list [expr {$middle_x - 4.0}] [expr {$middle_x - 1.0}]]
 set lsbtop_bar [list [expr {$middle_x + 1.0}] [expr {$middle_x + 4.0}]]
@@ -163,12 +243,12 @@ for {set j 0} {$j <= 5} {incr j} {
     rect m5 [lindex $left_bar 0] [expr {$y - 0.8}] [expr {$middle_x - 0.8}] [expr {$y + 0.8}]
     rect m5 [expr {$middle_x + 0.8}] [expr {$y - 0.8}] [lindex $right_bar 1] [expr {$y + 0.8}]
 }
-for {set j 0} {$j < 4} {incr j} {
+for {set j 1} {$j <= 4} {incr j} {
     set y [expr {$j * $trim_pitch_y + $trim / 2.0}]
-    rect m5 [lindex $right_bar 0] [expr {$y - 0.8}] [expr {$trim_x + 7 * $trim_pitch_x + $trim}] [expr {$y + 0.8}]
+    rect m5 [lindex $right_bar 0] [expr {$y - 0.8}] [expr {$trim_x + 8 * $trim_pitch_x + $trim}] [expr {$y + 0.8}]
 }
 rect m5 [lindex $left_bar 0] [expr {$unit / 2.0 - 0.8}] [lindex $left_bar 1] [expr {$last_row + 0.8}]
-rect m5 [lindex $right_bar 0] [expr {$trim / 2.0 - 0.8}] [lindex $right_bar 1] [expr {$last_row + 0.8}]
+rect m5 [lindex $right_bar 0] [expr {$unit / 2.0 - 0.8}] [lindex $right_bar 1] [expr {$last_row + 0.8}]
 
 # bridge above the middle column: capm contact under the top bar, bottom
 # plate carried out to the lsbtop bar

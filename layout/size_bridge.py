@@ -48,7 +48,12 @@ def mim_length(farads, w, model):
 def read_netlist(path, model):
     """Every capacitance between two nets, MIM devices and wiring apart."""
     devices, wiring = {}, {}
-    for line in path.read_text().splitlines():
+    text = path.read_text()
+    # a bench's cell file holds other extracted cells after this one
+    cell = re.search(r"^\.subckt albedo_cdac .*?^\.ends", text, re.S | re.M | re.I)
+    if cell:
+        text = cell[0]
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
@@ -68,17 +73,23 @@ def between(table, a, b):
     return table.get((a, b), 0) + table.get((b, a), 0)
 
 
-def weighing_network(capacitors):
-    """Capacitances of top and lsbtop while weighing at trim code 16, every driven node grounded:
-    as drawn, and with the floating trim plates folded in."""
-    index = {net: n for n, net in enumerate(FLOATING)}
-    matrix = np.zeros((len(FLOATING), len(FLOATING)))
+def node_matrix(capacitors, nodes):
+    """Nodal capacitance matrix of the given nets, every other net held at ground."""
+    index = {net: n for n, net in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
     for (a, b), farads in capacitors.items():
         for one, other in ((a, b), (b, a)):
             if one in index:
                 matrix[index[one], index[one]] += farads
                 if other in index:
                     matrix[index[one], index[other]] -= farads
+    return matrix, index
+
+
+def weighing_network(capacitors):
+    """Capacitances of top and lsbtop while weighing at trim code 16, every driven node grounded:
+    as drawn, and with the floating trim plates folded in."""
+    matrix, index = node_matrix(capacitors, FLOATING)
     matrix[index["lsbtop"], index["lsbtop"]] += RESET_DRAIN
     for net in FLOATING[2:]:
         matrix[index[net], index[net]] += FINGERS[net] * SWITCH_DRAIN
@@ -88,7 +99,9 @@ def weighing_network(capacitors):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("netlist", nargs="?", default=ROOT / "build" / "extracted" / "albedo_cdac.spice", type=Path)
+    parser.add_argument("netlist", nargs="?", type=Path,
+                        default=ROOT / "build" / "signoff" / "albedo_cdac" / "netlists" / "albedo_cdac.spice",
+                        help="extracted netlist with the schematic's net names, as a sign-off run or signoff sim writes it")
     parser.add_argument("--write", action="store_true", help="write the new bridge length into the sizes file")
     arguments = parser.parse_args()
 

@@ -7,11 +7,14 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__fi
 
 # capacitor sizes (um), shared with the layout script
 SIZES = dict(line.split() for line in open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout", "albedo_cdac.sizes")))
-WU, WT, WH = (float(SIZES[key]) for key in ("unit", "trim", "half"))
+WU, WH = float(SIZES["unit"]), float(SIZES["half"])
+WT = {net: float(SIZES[f"trim_{net}"]) for net in ("t4", "t3", "t2", "t1", "t0")}
 WB, LB = float(SIZES["bridge_w"]), float(SIZES["bridge_l"])
 
-# driver unit widths (um), L = 0.15 except the msb pull-downs
+# driver unit widths (um), L = 0.15 except the msb and lsb pull-downs
 MSB_NMOS_L = 0.5
+# lsb pull-downs as long, so that lsbtop falls slowly against the grounded trim plates
+LSB_NMOS_L = MSB_NMOS_L
 MSB_PMOS_W = 5.0
 WP_UNIT = 2.0
 WN_UNIT = 1.0
@@ -79,10 +82,12 @@ def cdac():
               ("lsb", "lsbtop", [("l4", 16), ("l3", 8), ("l2", 4), ("l1", 2), ("l0", 1), ("lt", 1)], WU),
               ("trim", "lsbtop", [("t4", 16), ("t3", 8), ("t2", 4), ("t1", 2), ("t0", 1)], WT)]
     notes = {"msb": "unit cu, 10 um for matching", "lsb": "unit cu, same cell as msb",
-             "trim": "ct near 0.32 cu, 0.25 lsb step"}
-    for group, plate, bits, w in groups:
+             "trim": "ct near 0.4 cu, 0.25 lsb mean step behind the shield's load. The bits differ by\n"
+                     "up to 2% so that the extracted steps add, since plate lines load the small bits more"}
+    for group, plate, bits, size in groups:
         sheet.text(-200, y - 80, f"{group} array")
         for net, count in bits:
+            w = size[net] if isinstance(size, dict) else size
             x = 0
             for k in range(count):
                 sheet.device("sky130_fd_pr/cap_mim_m3_1.sym", x, y, mim(f"C{net}_{k}", w), CAP_PINS,
@@ -135,7 +140,8 @@ def drv():
         out = "l" + bit
         sheet.device("sky130_fd_pr/pfet_01v8.sym", x, 500, mos("p", f"Mpl{bit}", WP_UNIT * count, count), PMOS_PINS,
                      {"D": out, "G": "lb" + bit, "S": "vref", "B": "vref"}, f"{count} x {WP_UNIT:g} um, as the msb units")
-        sheet.device("sky130_fd_pr/nfet_01v8.sym", x, 700, mos("n", f"Mnl{bit}", WN_UNIT * count, count), NMOS_PINS,
+        sheet.device("sky130_fd_pr/nfet_01v8.sym", x, 700, mos("n", f"Mnl{bit}", WN_UNIT * count, count, LSB_NMOS_L),
+                     NMOS_PINS,
                      {"D": out, "G": "lb" + bit, "S": "vss", "B": "vss"}, f"{count} x {WN_UNIT:g} um, as the msb units")
         x += 300
 
@@ -150,6 +156,7 @@ def drv():
 
 
 if __name__ == "__main__":
-    print(f"unit {WU:g} um, trim {WT:g} um, half step {WH:g} um, bridge {WB:g} x {LB:g} um")
+    trim = " ".join(f"{WT[net]:g}" for net in ("t4", "t3", "t2", "t1", "t0"))
+    print(f"unit {WU:g} um, trim t4 to t0 {trim} um, half step {WH:g} um, bridge {WB:g} x {LB:g} um")
     cdac()
     drv()
