@@ -1,8 +1,8 @@
 albedo-split carry steps in test mode after calibration
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param tclk=62.5n tramp=1u trst={tramp+0.3*tclk}
-* test mode holds the code from the clock tramp/tclk + 56 on
-.param tcode={(tramp/tclk+55.5)*tclk}
+* test mode holds the code from the clock tramp/tclk + 66 on
+.param tcode={(tramp/tclk+65.5)*tclk}
 .csparam tcode={tcode}
 .csparam tclk={tclk}
 .csparam vccd={vccd}

@@ -1,7 +1,8 @@
-* dc set: calibration after a supply ramp, then 0.1, 1.4, 0.1, 0.55, 0.95 V,
-* each changed two clocks after the previous sampling instant
+* dc set: calibration after a supply ramp, then 0.1, 1.4, 0.1, 0.55, 0.95,
+* 1.49 and 0.01 V, each changed two clocks after the previous sampling instant;
+* the last two reach both ends of the range for the stress and range figures
 .param tramp=1u trst={tramp+0.3*tclk}
-.param tsample={(tramp/tclk+51)*tclk}
+.param tsample={(tramp/tclk+61)*tclk}
 .csparam vccd={vccd}
 .csparam vref={vref}
 .csparam tclk={tclk}
@@ -26,11 +27,13 @@ vin vin_src 0 pwl(0 0.1
 + {tsample+tstep} 0.1 {tsample+tstep+1n} 1.4
 + {tsample+tconv+tstep} 1.4 {tsample+tconv+tstep+1n} 0.1
 + {tsample+2*tconv+tstep} 0.1 {tsample+2*tconv+tstep+1n} 0.55
-+ {tsample+3*tconv+tstep} 0.55 {tsample+3*tconv+tstep+1n} 0.95)
++ {tsample+3*tconv+tstep} 0.55 {tsample+3*tconv+tstep+1n} 0.95
++ {tsample+4*tconv+tstep} 0.95 {tsample+4*tconv+tstep+1n} 1.49
++ {tsample+5*tconv+tstep} 1.49 {tsample+5*tconv+tstep+1n} 0.01)
 
 .control
 set num_threads=1
-compose inputs values 0.1 1.4 0.1 0.55 0.95
+compose inputs values 0.1 1.4 0.1 0.55 0.95 1.49 0.01
 let nconv = length(inputs)
 let tstop = tsample + (nconv - 1)*16*tclk + 13*tclk
 
@@ -40,6 +43,7 @@ save v(vin) v(vcm) v(xadc.xafe.xsampler.ng) v(xadc.xafe.xsampler.trkb) v(xadc.bs
 save v(xadc.xafe.b9) v(xadc.xafe.b8) v(xadc.xafe.b7) v(xadc.xafe.b6) v(xadc.xafe.b5) v(xadc.xafe.bd)
 save v(xadc.xafe.l4) v(xadc.xafe.l3) v(xadc.xafe.l2) v(xadc.xafe.l1) v(xadc.xafe.l0) v(xadc.xafe.lt)
 save v(xadc.xafe.t4) v(xadc.xafe.t3) v(xadc.xafe.t2) v(xadc.xafe.t1) v(xadc.xafe.t0) v(xadc.xafe.th)
+save v(xadc.tg4) v(xadc.tg3) v(xadc.tg2) v(xadc.tg1) v(xadc.tg0) v(xadc.tgh)
 save v(xadc.xafe.xcmp.latp) v(xadc.xafe.xcmp.latn)
 save v(xadc.top) v(xadc.lsbtop) v(xadc.rtop) v(xadc.oos) v(xadc.trk) v(xadc.ngd) v(xadc.clk_cmp)
 save v(xadc.xafe.xcmp.xlatch.op) v(xadc.xafe.xcmp.xlatch.on)
@@ -60,6 +64,19 @@ dowhile index < nconv
   echo "input_v_$&number = $&level"
   echo "code_$&number = $&code"
   echo "err_lsb_$&number = $&err"
+  let index = index + 1
+end
+
+* top against vcm half a clock before the last decision of each conversion,
+* with the dac at the decided bits and bit 0 on trial
+let index = 0
+dowhile index < nconv
+  let number = index + 1
+  let before_last = tsample + index*16*tclk + 10.5*tclk - 1n
+  meas tran top_last find v(xadc.top) at=$&before_last > /dev/null
+  meas tran vcm_last find v(vcm) at=$&before_last > /dev/null
+  let residue = top_last - vcm_last
+  echo "top_residue_v_$&number = $&residue"
   let index = index + 1
 end
 print worst_err_lsb
@@ -110,6 +127,16 @@ foreach node xadc.top xadc.xafe.b9 xadc.xafe.b8 xadc.xafe.b7 xadc.xafe.b6 xadc.x
   let node_margin_v = min(node_margin_v, vecmin(inside + (1 - released)*vccd))
 end
 print plate_min_v node_margin_v
+
+* trim switches: gate against the plate, after reset release
+let trim_plate_min_v = vccd
+let trim_gate_plate_max_v = 0
+foreach bit 4 3 2 1 0 h
+  let trim_plate_min_v = min(trim_plate_min_v, vecmin(v(xadc.xafe.t$bit) + (1 - released)*vccd))
+  let trim_gate_plate_max_v = max(trim_gate_plate_max_v, vecmax(released*abs(v(xadc.tg$bit) - v(xadc.xafe.t$bit))))
+end
+let trim_stress_margin_v = vccd - trim_gate_plate_max_v
+print trim_plate_min_v trim_stress_margin_v
 
 * phase order of the second conversion at the block pins
 let second = tsample + 16*tclk - 2*tclk

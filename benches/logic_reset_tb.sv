@@ -92,7 +92,7 @@ module logic_reset_tb;
     release_reset();
 
     // calibration and three conversions
-    repeat (46 + 3 * 16 + 8) @(posedge clk);
+    repeat (56 + 3 * 16 + 8) @(posedge clk);
 
     // test mode, then conversions again
     @(negedge clk);
@@ -113,18 +113,18 @@ module logic_reset_tb;
     assert_reset();
     repeat (4) @(posedge clk);
     release_reset();
-    repeat (46 + 2 * 16) @(posedge clk);
+    repeat (56 + 2 * 16) @(posedge clk);
 
     // a reset in a trim slot
     assert_reset();
     repeat (3) @(posedge clk);
     release_reset();
-    repeat (35) @(posedge clk);
+    repeat (41) @(posedge clk);
     #40;
     assert_reset();
     repeat (4) @(posedge clk);
     release_reset();
-    repeat (46 + 2 * 16) @(posedge clk);
+    repeat (56 + 2 * 16) @(posedge clk);
 
     checking = 1'b0;
     $display("%0d port samples", samples);

@@ -2,7 +2,9 @@ module logic_tb;
 
   localparam real Period = 62.5;
   localparam int Plates = 12;
-  localparam int CalibrationClocks = 46;
+  localparam int SlotClocks = 6;
+  // release and wait, five slots, and the last weighing's return
+  localparam int CalibrationClocks = 25 + 5 * SlotClocks + 1;
 
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b1, test_dac = 1'b0;
   logic [9:0] test_code = '0;
@@ -252,6 +254,23 @@ module logic_tb;
         fail("a reset, driver or trim control moved while the latch clock was high");
     end
 
+  // In calibration the LSB array returns from a weighing in steps of at most
+  // half its weight while lsbtop floats, and lsbtop is reset only with the
+  // array at ground, so that the grounded trim plates dip least.
+  localparam int LsbWeight[6] = '{1, 1, 2, 4, 8, 16};
+  logic [5:0] lb_seen = 6'b111111;
+  always @(dut.lb, dut.rlsb) begin
+    if (rst_n && !resetting && ready === 1'b0) begin
+      int returned;
+      returned = 0;
+      for (int i = 0; i < 6; i++) if (dut.lb[i] && !lb_seen[i]) returned += LsbWeight[i];
+      if (returned > 16) fail($sformatf("calibration: %0d lsb units returned to ground on one edge", returned));
+      if (returned > 0 && dut.rlsb) fail("calibration: lsb array returned to ground with lsbtop reset");
+      if (dut.rlsb && dut.lb != 6'b111111) fail($sformatf("calibration: lsbtop reset with lb %b", dut.lb));
+    end
+    lb_seen = dut.lb;
+  end
+
   // The sampling instant: while the gates track the input, storage ends on
   // the top switch's edge, the gates open at least 10 ns later and the drivers
   // engage at least 10 ns after that.
@@ -343,7 +362,7 @@ module logic_tb;
 
   // Calibration after a release: tg in the low half of every clock (after a
   // rejected trial bit is let go), one latch firing at the end of each slot,
-  // ready on the 46th rising edge and within 3 us, and the trim code found.
+  // ready on the 56th rising edge and within 3.5 us, and the trim code found.
   task automatic check_calibration(input realtime released, input string label);
     logic [5:0] tg_low[CalibrationClocks+1];
     realtime edge_at[CalibrationClocks+1];
@@ -366,8 +385,8 @@ module logic_tb;
       return;
     end
 
-    if (ready_rose - released > 3000.0)
-      fail($sformatf("%s: ready %0.2f ns after rst_n rose, more than 3 us", label, ready_rose - released));
+    if (ready_rose - released > 3500.0)
+      fail($sformatf("%s: ready %0.2f ns after rst_n rose, more than 3.5 us", label, ready_rose - released));
     if (clocks != CalibrationClocks)
       fail($sformatf("%s: ready on rising edge %0d after the release, not %0d", label, clocks,
                      CalibrationClocks));
@@ -376,11 +395,12 @@ module logic_tb;
     if (found != expected_trim) fail($sformatf("%s: trim %0d found, %0d expected", label, found, expected_trim));
     if (clocks != CalibrationClocks) return;
 
-    // order of the trial bits: each set for its 4-clock slot, MSB first, the decided bits above it
+    // order of the trial bits: each set for its 6-clock slot, MSB first, the decided bits above it,
+    // and held into the first clock after its decision while the lsb array comes back
     for (int n = 1; n <= CalibrationClocks; n++) begin
       if (n <= 25) expected = 6'b100000;
       else if (n < CalibrationClocks) begin
-        slot = 4 - (n - 26) / 4;
+        slot = 4 - (n - 26) / SlotClocks;
         expected = {5'((found >> (slot + 1)) << (slot + 1)) | 5'(1 << slot), 1'b0};
       end else expected = {5'(found), 1'b1};
       if (tg_low[n] !== expected)
@@ -390,7 +410,7 @@ module logic_tb;
     fired = 0;
     foreach (latch_fired[i])
       if (latch_fired[i] > released && latch_fired[i] < ready_rose) begin
-        if (fired < 5 && magnitude(latch_fired[i] - edge_at[29+4*fired] - Period / 2.0) > 0.01)
+        if (fired < 5 && magnitude(latch_fired[i] - edge_at[24+SlotClocks*(fired+1)] - Period / 2.0) > 0.01)
           fail($sformatf("%s: latch fired at %0.2f ns, not at the end of trim slot %0d", label, latch_fired[i],
                          4 - fired));
         fired += 1;
@@ -552,7 +572,7 @@ module logic_tb;
     // rst_n dropped in trim slot 2
     measure(0.6, "before the reset in calibration");
     reset_pulse(3, "reset to restart calibration", released);
-    repeat (35) @(posedge clk);
+    repeat (41) @(posedge clk);
     #(0.6 * Period);
     if (ready || !dut.tg[3] || dut.tg[0]) fail("reset in calibration: not in trim slot 2 when rst_n fell");
     reset_pulse(4, "reset in calibration", released);

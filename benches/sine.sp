@@ -1,7 +1,7 @@
 albedo-split 16 conversions of a 0.49 MHz sine at 1 MS/s
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param tclk=62.5n tramp=1u trst={tramp+0.3*tclk}
-.param tsample={(tramp/tclk+51)*tclk}
+.param tsample={(tramp/tclk+61)*tclk}
 .csparam tsample={tsample}
 .csparam tclk={tclk}
 .csparam vccd={vccd}

@@ -25,11 +25,12 @@ module albedo_ctrl (
   // lb: {l4, l3, l2, l1, l0, termination}
   // tg: {t4, t3, t2, t1, t0, half step}
 
-  localparam int WaitClocks = 24;
+  localparam int WaitClocks = 23;
 
   typedef enum logic [2:0] {
     Wait,
     Slot,
+    Return,
     Convert,
     TestEntry,
     TestHold,
@@ -66,6 +67,7 @@ module albedo_ctrl (
   logic [2:0] slot, slot_next;
   logic [9:0] sar, sar_next;
   logic [4:0] trim_reg, trim_next;
+  logic [4:0] weighed;
   logic [9:0] dout_next;
   logic       ready_next;
   logic       fresh, fresh_next;
@@ -90,17 +92,22 @@ module albedo_ctrl (
 
       // one trim bit a slot, the trial bit set until the decision
       Slot:
-        if (count == 5'd3) begin
+        if (count == 5'd5) begin
           count_next = '0;
           if (!dcmp) trim_next[slot] = 1'b0;
-          if (slot == 3'd0) begin
-            mode_next  = Release;
-            ready_next = 1'b1;
-          end else begin
+          if (slot == 3'd0) mode_next = Return;
+          else begin
             slot_next = slot - 3'd1;
             trim_next[slot-3'd1] = 1'b1;
           end
         end
+
+      // the last weighing's lsb array back to ground, then park
+      Return: begin
+        mode_next  = Release;
+        count_next = '0;
+        ready_next = 1'b1;
+      end
 
       // tracking until count 4, then ten bit cycles
       Convert: begin
@@ -159,6 +166,7 @@ module albedo_ctrl (
       slot     <= 3'd4;
       sar      <= '0;
       trim_reg <= 5'b10000;
+      weighed  <= 5'b10000;
       dout     <= '0;
       ready    <= 1'b0;
       fresh    <= 1'b0;
@@ -168,6 +176,7 @@ module albedo_ctrl (
       slot     <= slot_next;
       sar      <= sar_next;
       trim_reg <= trim_next;
+      weighed  <= trim_reg;
       dout     <= dout_next;
       ready    <= ready_next;
       fresh    <= fresh_next;
@@ -177,12 +186,14 @@ module albedo_ctrl (
 
   // analog controls for the half clock after each edge
   function automatic phase_t controls(mode_t m, logic [4:0] k, logic [9:0] code, logic [4:0] t,
-                                      logic [4:0] trial, logic done, logic low);
+                                      logic [4:0] trial, logic [4:0] held, logic first, logic done,
+                                      logic low);
     phase_t     c;
     logic [4:0] h;
     logic [9:0] plates;
     logic       drive;
     logic       park;
+    logic       back;
 
     h = {k[3:0], low};
 
@@ -200,6 +211,7 @@ module albedo_ctrl (
     c.eoc = done;
     drive = 1'b0;
     park = 1'b0;
+    back = 1'b0;
 
     case (m)
       Wait, Slot: begin
@@ -207,28 +219,37 @@ module albedo_ctrl (
         c.pg[1] = 1'b0;
         c.ng[1] = 1'b0;
         if (m == Slot) begin
+          back = !first && h <= 5'd1;
+
+          // The resets open three clocks before storage ends, so that the
+          // chain has settled on their charge when it is stored, at 32 MHz too.
           if (h >= 5'd3) begin
             c.rtop = 1'b0;
             c.rlsb = 1'b0;
           end
-          if (h >= 5'd4) c.oos = 1'b0;
-          if (h >= 5'd6) begin
+          if (h >= 5'd9) c.oos = 1'b0;
+          if (h >= 5'd10) begin
             c.pg[1] = 1'b1;
             c.ng[1] = 1'b1;
             c.lb = 6'b000000;
           end
-          c.clk_cmp = (h == 5'd7);
+          c.clk_cmp = (h == 5'd11);
         end
       end
+
+      Return: back = 1'b1;
 
       // After the last decision the DAC is parked at mid-scale with the top
       // switch closed, so that the plates and top step by about vin - vcm
       // when the TGs close. The drivers let go half a clock before tracking.
+      // lsbtop is reset only when tracking starts, since the LSB array
+      // pulled to ground against its reset drags it and the trim plates
+      // below ground.
       Convert: begin
         c.trk = (h <= 5'd8);
         c.bst = (h >= 5'd3 && h <= 5'd8);
         c.rtop = (h <= 5'd7) || (h >= 5'd30);
-        c.rlsb = c.rtop;
+        c.rlsb = (h <= 5'd7);
         c.oos = c.rtop;
         c.clk_cmp = low && k >= 5'd5 && k <= 5'd14;
         drive = (h >= 5'd10 && h <= 5'd30);
@@ -250,6 +271,7 @@ module albedo_ctrl (
 
       // parked as at the end of a conversion, then floating
       Release: begin
+        c.rlsb = 1'b0;
         drive = !low;
         park  = 1'b1;
       end
@@ -257,7 +279,23 @@ module albedo_ctrl (
       default: ;
     endcase
 
-    if (park) plates = 10'b10_0000_0000;
+    // The LSB array comes back from a weighing in two steps of half its
+    // weight, with lsbtop floating and the trim plates as they were weighed,
+    // and only then is lsbtop reset. A grounded trim plate is pulled below
+    // ground by lsbtop's fall through its switch, the more so the larger the
+    // step.
+    if (back) begin
+      c.rtop = 1'b0;
+      c.rlsb = 1'b0;
+      c.tg = {held, 1'b0};
+      c.pg[1] = 1'b1;
+      c.ng[1] = 1'b1;
+      c.lb = low ? 6'b111111 : 6'b011111;
+    end
+
+    // l4 keeps its bit in the park and falls as the drivers let go, so that
+    // the LSB array returns in two steps while lsbtop floats
+    if (park) plates = {5'b10000, code[4], 4'b0000};
     else plates = code;
 
     if (drive) begin
@@ -277,12 +315,12 @@ module albedo_ctrl (
   // free of glitches.
   phase_t want_high, want_low, rise_q, fall_q, ctl;
 
-  // A rejected trial bit stays grounded until the falling edge, when lsbtop has
-  // been reset, because a trim plate let go with lsbtop high ends up about a
-  // volt below ground once lsbtop returns to zero.
+  // A rejected trial bit stays grounded until lsbtop is back at ground and
+  // reset, because a trim plate let go with lsbtop high ends up about a volt
+  // below ground once lsbtop returns to zero.
   assign want_high = controls(mode_next, count_next, sar_next, trim_next | trim_reg, trim_next | trim_reg,
-                              fresh, 1'b0);
-  assign want_low  = controls(mode, count, sar, trim_reg, trim_reg, fresh, 1'b1);
+                              trim_reg, slot_next == 3'd4, fresh, 1'b0);
+  assign want_low  = controls(mode, count, sar, trim_reg, trim_reg, weighed, slot == 3'd4, fresh, 1'b1);
 
   // same as the wait state: plates at ground except b5, resets on, trim trial 10000
   localparam phase_t ResetControls = {
