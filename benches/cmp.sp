@@ -3,9 +3,11 @@ albedo comparator decisions, power and bit-cycle residue
 .include ../build/xschem/albedo_bias.spice
 .include ../build/xschem/albedo_preamp.spice
 .include ../build/xschem/albedo_latch.spice
+.include ../build/xschem/albedo_cdac.spice
 .include ../spice/albedo_cmp.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param tclk=62.5n lsb={1.5/1024}
+.param tclk=62.5n
+.include top_lsb.spice
 
 * supplies and vcm, the kit buffers on their own vccd
 vsupply vdda 0 {vdd}
@@ -13,24 +15,26 @@ vdigital vccd 0 {vccd}
 vcm vcm_source 0 0.75
 rcm vcm_source inn 50
 
-* top node over two conversions of 16 clocks
+* top node over two conversions of 16 clocks, in lsb at top
 * the first holds +-0.5 lsb after steps of 100 and 512 lsb, and the second
 * steps from +100 to +1 lsb at 21.5 t with the latch clock stopped.
-vtop top_source 0 pwl(0 0.75
-+ {4.5*tclk} 0.75 {4.5*tclk+1n} {0.75+0.5*lsb}
-+ {5.5*tclk} {0.75+0.5*lsb} {5.5*tclk+1n} {0.75-0.5*lsb}
-+ {6.5*tclk} {0.75-0.5*lsb} {6.5*tclk+1n} {0.75+100*lsb}
-+ {7.5*tclk} {0.75+100*lsb} {7.5*tclk+1n} {0.75-0.5*lsb}
-+ {8.5*tclk} {0.75-0.5*lsb} {8.5*tclk+1n} {0.75-100*lsb}
-+ {9.5*tclk} {0.75-100*lsb} {9.5*tclk+1n} {0.75+0.5*lsb}
-+ {10.5*tclk} {0.75+0.5*lsb} {10.5*tclk+1n} {0.75+512*lsb}
-+ {11.5*tclk} {0.75+512*lsb} {11.5*tclk+1n} {0.75-0.5*lsb}
-+ {12.5*tclk} {0.75-0.5*lsb} {12.5*tclk+1n} {0.75-512*lsb}
-+ {13.5*tclk} {0.75-512*lsb} {13.5*tclk+1n} {0.75+0.5*lsb}
-+ {14.5*tclk} {0.75+0.5*lsb} {14.5*tclk+1n} {0.75-0.5*lsb}
-+ {15.5*tclk} {0.75-0.5*lsb} {15.5*tclk+1n} 0.75
-+ {20.5*tclk} 0.75 {20.5*tclk+1n} {0.75+100*lsb}
-+ {21.5*tclk} {0.75+100*lsb} {21.5*tclk+1n} {0.75+lsb})
+vtop_lsb top_lsb 0 pwl(0 0
++ {4.5*tclk} 0 {4.5*tclk+1n} 0.5
++ {5.5*tclk} 0.5 {5.5*tclk+1n} -0.5
++ {6.5*tclk} -0.5 {6.5*tclk+1n} 100
++ {7.5*tclk} 100 {7.5*tclk+1n} -0.5
++ {8.5*tclk} -0.5 {8.5*tclk+1n} -100
++ {9.5*tclk} -100 {9.5*tclk+1n} 0.5
++ {10.5*tclk} 0.5 {10.5*tclk+1n} 512
++ {11.5*tclk} 512 {11.5*tclk+1n} -0.5
++ {12.5*tclk} -0.5 {12.5*tclk+1n} -512
++ {13.5*tclk} -512 {13.5*tclk+1n} 0.5
++ {14.5*tclk} 0.5 {14.5*tclk+1n} -0.5
++ {15.5*tclk} -0.5 {15.5*tclk+1n} 0
++ {20.5*tclk} 0 {20.5*tclk+1n} 100
++ {21.5*tclk} 100 {21.5*tclk+1n} 1)
+vlsb_scale lsb_scale 0 {1.5/1024}
+btop top_source 0 v = 0.75 + v(top_lsb)*v(lsb_scale)
 vsearch search_step 0 pwl(0 0 {4.5*tclk} 0 {4.5*tclk+1n} 1)
 vtrial trial 0 0
 btrial top_node top_source v = v(trial)*v(search_step)
@@ -75,6 +79,9 @@ cload_alone dcmp_alone 0 5f
 
 .control
 set num_threads=1
+let lsb_value = $lsb_top*1e-6
+set lsb = $&lsb_value
+alter vlsb_scale dc = $lsb
 save dcmp clk vdda xcmp.latp xcmp.latn vsupply#branch
 tran 0.05n 2000n
 let t = 62.5n
@@ -112,7 +119,7 @@ let threshold = 0.25*abs(latch_final - latch_zero)
 let residue_error = abs(latch_in - latch_final)
 meas tran residue_end when residue_error=threshold cross=last from={21.5*62.5n} to={31.9*62.5n}
 let residue_ns = 1e9*(residue_end - 21.5*t)
-let chain_gain = (latch_final - latch_zero)/(1.5/1024)
+let chain_gain = (latch_final - latch_zero)/$lsb
 
 * latch delay of a -0.5 lsb decision
 meas tran clock_edge when v(clk)=0.9 rise=2
@@ -147,7 +154,7 @@ end
 * offset by binary search on the first decision, which sees +0.5 lsb plus
 * the trial value, so the offset is the threshold plus 0.5 lsb.
 save dcmp vdda
-let bound = 3*1.5/1024
+let bound = 3*$lsb
 set low = -$&bound
 set high = $&bound
 let step = 0
@@ -165,7 +172,7 @@ while step < 12
   destroy all
   let step = step + 1
 end
-let offset_lsb = ($low + $high)/2/(1.5/1024) + 0.5
+let offset_lsb = ($low + $high)/2/$lsb + 0.5
 
 echo "power_uw = $power"
 echo "offset_lsb = $&offset_lsb"

@@ -1,4 +1,5 @@
 .options sparse
+.include top_lsb.spice
 
 * sources
 vsupply vdda 0 {vdd}
@@ -53,7 +54,7 @@ set bandwidth = $&chain_bw_mhz
 * chain noise at the decision, from 100 khz up, because offset storage at
 * each conversion cancels what lies well below that
 noise v(xcmp.latp, xcmp.latn) vin dec 20 1e5 1e10 1
-let chain_rms_lsb = onoise_total/$gainv/(1.5/1024)
+let chain_rms_lsb = onoise_total/$gainv/($lsb_top*1e-6)
 let load_noise_uv = 1e6*sqrt(onoise_total_r.xcmp.xpre1.xr1.rbody^2 + onoise_total_r.xcmp.xpre1.xr2.rbody^2)/$gainv
 set chain = $&chain_rms_lsb
 set load_noise = $&load_noise_uv
@@ -71,14 +72,14 @@ destroy all
 noise v(store2p, store2n) vin dec 20 1e5 1e11 1
 let stored2_uv = 1e6*onoise_total
 let stored1_uv = $stored1
-let lsb = 1.5/1024
+let lsb = $lsb_top*1e-6
 let stored_rms_lsb = sqrt((stored1_uv/$gain1)^2 + (stored2_uv/$gainv)^2)/1e6/lsb
 let chain_rms_lsb = $chain
 let vin_rms_lsb = sqrt(chain_rms_lsb^2 + stored_rms_lsb^2)
 let vin_rms_uv = vin_rms_lsb*lsb*1e6
 
-* dac kT/C on the 6.7 pF sampled at top, apart from the comparator
-let dac_ktc_lsb = sqrt(1.380649e-23*$kelvin_now/6.7e-12)/lsb
+* dac kT/C on top's whole capacitance, apart from the comparator
+let dac_ktc_lsb = sqrt(1.380649e-23*$kelvin_now/($top_capacitance*1e-12))/lsb
 
 echo "vin_rms_lsb = $&vin_rms_lsb"
 echo "chain_rms_lsb = $&chain_rms_lsb"

@@ -3,6 +3,7 @@ albedo comparator offset after storage, one mismatch sample
 .include ../build/xschem/albedo_bias.spice
 .include ../build/xschem/albedo_preamp.spice
 .include ../build/xschem/albedo_latch.spice
+.include ../build/xschem/albedo_cdac.spice
 .include ../spice/albedo_cmp.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include offset_search.spice
