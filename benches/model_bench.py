@@ -6,20 +6,27 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
 
 from adcmeas import code_density, read_codes, spectrum  # noqa: E402
+from size_bridge import FINGERS, SWITCH_DRAIN, node_matrix  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "albedo_model"
 PLATES = ["b9", "b8", "b7", "b6", "b5", "bd", "l4", "l3", "l2", "l1", "l0", "lt"]
 TRIMS = ["t4", "t3", "t2", "t1", "t0", "th"]
+BITS = ["l0", "l1", "l2", "l3", "l4", "b5", "b6", "b7", "b8", "b9"]
 LEVELS = 7
+CODES = 32
+GROUND = {"0", "vss", "untied_substrate"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # whole-circuit dc set: inputs change two clocks after each sampling instant
 CLOCK_NS = 62.5
-FIRST_SAMPLE_NS = (1000.0 / CLOCK_NS + 51) * CLOCK_NS
+FIRST_SAMPLE_NS = (1000.0 / CLOCK_NS + 61) * CLOCK_NS
 CONVERSION_NS = 16 * CLOCK_NS
 
 # coherent sine for the spectrum: 2003 cycles in 4096 conversions at 1 MS/s
@@ -28,6 +35,9 @@ SPECTRUM_CYCLES = 2003
 SPECTRUM_DBFS = -0.5
 
 HITS_PER_CODE = 64
+
+# trim codes of the forced carry runs, around the codes that the search finds
+FORCED_TRIMS = [14, 15, 16, 17]
 
 
 class BenchError(RuntimeError):
@@ -77,14 +87,135 @@ def read_params(path):
     return values
 
 
+def coupling_name(trim, half_grounded):
+    return f"c_coupling_half_{'grounded' if half_grounded else 'floating'}_{trim}"
+
+
+def lsbtop_capacitance(values, trim, half_grounded=True):
+    """lsbtop's capacitance at a trim code: the measured single steps and their coupling in that state."""
+    c = values["c_lsbtop_total"] + values[coupling_name(trim, half_grounded)]
+    c += sum(values[f"c_trim_{name}"] for bit, name in enumerate(TRIMS[:5]) if trim >> (4 - bit) & 1)
+    if half_grounded:
+        c += values["c_trim_th"]
+    return c
+
+
+def top_weights(values, trim, half_grounded=True):
+    """Top's move per volt of each plate, by plate, top and lsbtop floating."""
+    c_ll = lsbtop_capacitance(values, trim, half_grounded)
+    c_b = values["c_bridge"]
+    det = values["c_top_total"] * c_ll - c_b * c_b
+    return {plate: (c_ll * values[f"c_top_{plate}"] + c_b * values[f"c_lsbtop_{plate}"]) / det for plate in PLATES}
+
+
+def dac_top(weights, code):
+    """Top's move for a code, per volt of the reference."""
+    return sum(weights[plate] for bit, plate in enumerate(BITS) if code >> bit & 1)
+
+
 def carry_error(values, trim):
-    """Carry error at a multiple of 32, in LSB, from the DAC's capacitances at one trim code in conversion."""
-    c_lsbtop = values["c_lsbtop_total"] + values["c_trim_th"]
-    c_lsbtop += sum(values[f"c_trim_{name}"] for bit, name in enumerate(TRIMS[:5]) if trim >> (4 - bit) & 1)
-    # top's response to a plate through the bridge, relative to a plate on top
-    through = values["c_bridge"] / c_lsbtop
-    array = sum(values[f"c_lsbtop_{name}"] for name in PLATES[6:11]) * through
-    return (values["c_top_b5"] - array) / (values["c_lsbtop_l0"] * through) - 1
+    """Carry error of the LSB array in conversion, in LSB of l0, at one trim code."""
+    weights = top_weights(values, trim)
+    return (weights["b5"] - sum(weights[plate] for plate in BITS[:5])) / weights["l0"] - 1
+
+
+def carry_errors(values, trim):
+    """Errors at the 31 multiples of 32 against the mean LSB from codes 0 and 1023, as the carry run takes them."""
+    weights = top_weights(values, trim)
+    lsb = (dac_top(weights, 1023) - dac_top(weights, 0)) / 1023
+    return [(dac_top(weights, 32 * m) - dac_top(weights, 32 * m - 1)) / lsb - 1 for m in range(1, CODES)]
+
+
+def kit_value(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"\b{name}\s*=\s*([-+\d.eE]+)(u?)", text)
+    if not match:
+        raise BenchError(f"{path}: no {name}")
+    return float(match[1]) * (1e-6 if match[2] else 1)
+
+
+def mim_corner(header, pdk):
+    """Area and perimeter terms of cap_mim_m3_1 (F/um^2, F/um) at the header's corner, and its widening (um)."""
+    try:
+        match = re.search(r"(\S*/rescap/\S+__lin\.spice)", Path(header).read_text())
+    except OSError as error:
+        raise BenchError(f"{header}: {error.strerror}") from None
+    if not match:
+        raise BenchError(f"{header}: no rescap corner")
+    widening = kit_value(pdk / "sky130A/libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice", "m3_dw") * 1e6
+    return kit_value(match[1], "camimc"), kit_value(match[1], "cpmimc"), widening
+
+
+def cdac_capacitors(netlist, mim):
+    """Capacitance between each pair of nets of the extracted albedo_cdac, MIM devices and wiring summed."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error.strerror}") from None
+    block = re.search(r"^\.subckt\s+albedo_cdac\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise BenchError(f"{netlist}: no subcircuit albedo_cdac")
+    area, perimeter, widening = mim
+    capacitors = {}
+    for line in block[0].splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        try:
+            if words[0][0] in "Xx" and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+                size = dict(word.split("=") for word in words[4:])
+                w, l = float(size["w"]) + widening, float(size["l"]) + widening
+                farads = area * w * l + perimeter * 2 * (w + l)
+            elif words[0][0] in "Cc" and len(words) == 4:
+                farads = float(words[3])
+            elif words[0][0] in "Rr" and len(words) == 4:
+                continue
+            else:
+                raise ValueError
+        except (IndexError, KeyError, ValueError):
+            raise BenchError(f"{netlist}: unparsed line in albedo_cdac: {line.strip()}") from None
+        a, b = ("0" if net in GROUND else net for net in words[1:3])
+        if a != b:
+            pair = tuple(sorted((a, b)))
+            capacitors[pair] = capacitors.get(pair, 0.0) + farads
+    for plate in TRIMS:
+        if capacitors.get(tuple(sorted(("lsbtop", plate))), 0.0) <= 0.0:
+            raise BenchError(f"{netlist}: no capacitor between lsbtop and {plate}")
+    return capacitors
+
+
+def lsbtop_network(capacitors):
+    """lsbtop's capacitance in each switch state, every other net held: closed trim plates grounded, open ones
+    floating on their switch's drain junction."""
+    matrix, index = node_matrix(capacitors, ["lsbtop"] + TRIMS)
+    for plate in TRIMS:
+        matrix[index[plate], index[plate]] += FINGERS[plate] * SWITCH_DRAIN
+    table = {}
+    for trim in range(CODES):
+        for half_grounded in (False, True):
+            closed = [trim >> (4 - bit) & 1 for bit in range(5)] + [half_grounded]
+            floating = [index[plate] for plate, shut in zip(TRIMS, closed) if not shut]
+            c = matrix[0, 0]
+            if floating:
+                coupling = matrix[0, floating]
+                c -= coupling @ np.linalg.solve(matrix[np.ix_(floating, floating)], coupling)
+            table[trim, half_grounded] = c
+    return table
+
+
+def trim_coupling(table):
+    """What each state of the network adds to the sum of its single-switch steps."""
+    base = table[0, False]
+    steps = [table[1 << (4 - bit), False] - base for bit in range(5)]
+    half = table[0, True] - base
+    coupling = {}
+    for (trim, half_grounded), c in table.items():
+        summed = base + sum(step for bit, step in enumerate(steps) if trim >> (4 - bit) & 1)
+        coupling[trim, half_grounded] = c - summed - (half if half_grounded else 0.0)
+    return coupling
 
 
 def simulate(env, name, includes):
@@ -128,8 +259,32 @@ def with_root(env, path):
     return copy
 
 
+def dac_levels(env):
+    return [kit_cells(env), ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice"]
+
+
+def characterise_dac(env, add):
+    """Plate couplings and lsbtop's capacitance at every trim state, through the drivers and from the
+    extracted network."""
+    dac = simulate(env, "dac", dac_levels(env) + [ROOT / "benches/model_dac.spice"])
+    for plate in PLATES:
+        add(f"c_top_{plate}", need(dac, f"c_top_{plate}", "dac"), "charge on top per volt of the plate's driver")
+        add(f"c_lsbtop_{plate}", need(dac, f"c_lsbtop_{plate}", "dac"),
+            "charge on lsbtop per volt of the plate's driver")
+    for trim in TRIMS:
+        add(f"c_trim_{trim}", need(dac, f"c_trim_{trim}", "dac"), "lsbtop capacitance added by closing the switch")
+    for name in ["c_top_total", "c_lsbtop_total", "c_bridge"]:
+        add(name, need(dac, name, "dac"), "held-node step, trim switches open")
+
+    capacitors = cdac_capacitors(env["netlist"], mim_corner(env["header"], env["pdk"]))
+    coupling = trim_coupling(lsbtop_network(capacitors))
+    for half_grounded in (False, True):
+        for trim in range(CODES):
+            add(coupling_name(trim, half_grounded), coupling[trim, half_grounded],
+                "extracted network less the sum of its single-switch steps")
+
+
 def characterise(env):
-    levels = [kit_cells(env), ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice"]
     bench = ROOT / "benches"
     params = []
 
@@ -143,22 +298,14 @@ def characterise(env):
     add("r_source", resistor(frame, "rin"), "input source resistance of the whole-circuit frame")
     add("r_vcm", resistor(frame, "rcm"), "vcm source resistance of the whole-circuit frame")
 
-    dac = simulate(env, "dac", levels + [bench / "model_dac.spice"])
-    for plate in PLATES:
-        add(f"c_top_{plate}", need(dac, f"c_top_{plate}", "dac"), "charge on top per volt of the plate's driver")
-        add(f"c_lsbtop_{plate}", need(dac, f"c_lsbtop_{plate}", "dac"),
-            "charge on lsbtop per volt of the plate's driver")
-    for trim in TRIMS:
-        add(f"c_trim_{trim}", need(dac, f"c_trim_{trim}", "dac"), "lsbtop capacitance added by closing the switch")
-    for name in ["c_top_total", "c_lsbtop_total", "c_bridge"]:
-        add(name, need(dac, name, "dac"), "held-node step, trim switches open")
-    c_top_total = need(dac, "c_top_total", "dac")
-    c_bridge = need(dac, "c_bridge", "dac")
-    c_lsbtop_tracking = need(dac, "c_lsbtop_total", "dac") + need(dac, "c_trim_t4", "dac") \
-        + need(dac, "c_trim_th", "dac")
+    characterise_dac(env, add)
+    values = dict((name, value) for name, value, _ in params)
+    c_top_total = values["c_top_total"]
+    c_bridge = values["c_bridge"]
+    c_lsbtop_tracking = lsbtop_capacitance(values, 16)
 
     # reset charges from the steps of the floating nodes: dQ = C dV - Cb dV_other
-    reset = simulate(env, "reset", levels + [bench / "model_reset.spice"])
+    reset = simulate(env, "reset", dac_levels(env) + [bench / "model_reset.spice"])
     top_step = need(reset, "top_step_v", "reset")
     lsbtop_step = need(reset, "lsbtop_step_v", "reset")
     add("q_top_reset", c_top_total * top_step - c_bridge * lsbtop_step,
@@ -178,7 +325,10 @@ def characterise(env):
 
     offset = simulate(env, "offset", [kit_cells(env), ROOT / "spice/albedo_cmp.spice",
                                       bench / "offset_search.spice"])
-    add("offset_v", need(offset, "offset_lsb", "offset") * 1.5 / 1024, "comparator offset after storage")
+    add("offset_v", need(offset, "offset_top_uv", "offset") * 1e-6,
+        "comparator offset at top after storage, top driven through 50 ohm (conversions)")
+    add("offset_slot_v", need(offset, "offset_slot_top_uv", "offset") * 1e-6,
+        "comparator offset at top in the calibration slot's edge order, top floating (weighings)")
     noise = simulate(env, "noise", [ROOT / "spice/albedo_cmp.spice", bench / "noise_estimate.spice"])
     add("noise_v", need(noise, "vin_rms_uv", "noise") * 1e-6,
         "comparator input-referred noise, chain and stored terms (estimate from .noise)")
@@ -252,21 +402,30 @@ def spectrum_bench(env):
     print(f"trim_code = {int(figures['trim_code'])}")
 
 
+def input_estimates(codes, residues, values):
+    """The input that each conversion saw, from its code with bit 0 on trial and top's residue."""
+    lsb = values["vref"] / 1024
+    attenuation = sum(values[f"c_top_{plate}"] for plate in PLATES[:6]) / values["c_top_total"]
+    return [(code | 1) * lsb - residue / attenuation for code, residue in zip(codes, residues)]
+
+
 def agree(env):
-    params, _ = characterise(env)
+    params, values = characterise(env)
     clock = env["dir"] / "clock.spice"
     clock.write_text(f".param tclk={CLOCK_NS}n\n")
     bench = ROOT / "benches"
     transistors = simulate(env, "dc", [kit_cells(env), ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice",
                                        with_root(env, ROOT / "spice/albedo_adc.spice"), clock,
                                        with_root(env, bench / "dc_set.spice"), bench / "albedo_frame.spice"])
-    inputs, circuit = [], []
+    inputs, circuit, circuit_residues = [], [], []
     while f"code_{len(inputs) + 1}" in transistors:
         number = len(inputs) + 1
         inputs.append(need(transistors, f"input_v_{number}", "dc"))
         circuit.append(int(round(need(transistors, f"code_{number}", "dc"))))
+        circuit_residues.append(need(transistors, f"top_residue_v_{number}", "dc"))
     if len(inputs) < 4:
         raise BenchError(f"dc: {len(inputs)} conversions, expected the dc set")
+    circuit_trim = int(round(need(transistors, "trim_code", "dc")))
 
     points = [(0.0, inputs[0])]
     for number in range(1, len(inputs)):
@@ -274,20 +433,85 @@ def agree(env):
         points += [(change, inputs[number - 1]), (change + 1.0, inputs[number])]
     pwl = env["dir"] / "dc_set.pwl"
     pwl.write_text("".join(f"{time:.3f} {level:.9f}\n" for time, level in points))
-    codes, _ = run_model(env, params, "dc", ["+stimulus=dc", f"+pwl={pwl}", f"+conversions={len(inputs)}"])
+    stimulus = ["+stimulus=dc", f"+pwl={pwl}", f"+conversions={len(inputs)}"]
+    codes, figures = run_model(env, params, "dc", stimulus)
     model = list(read_codes(codes, len(inputs)))
+
+    # the same set without noise, for the residues
+    quiet_codes, quiet = run_model(env, params, "dc_noiseless",
+                                   stimulus + ["+noiseless", f"+residue_start_ns={FIRST_SAMPLE_NS}"])
+    quiet_model = list(read_codes(quiet_codes, len(inputs)))
+    model_residues = [need(quiet, f"top_residue_v_{number}", "dc_noiseless") for number in range(1, len(inputs) + 1)]
+
+    lsb = values["vref"] / 1024
+    circuit_estimates = input_estimates(circuit, circuit_residues, values)
+    model_estimates = input_estimates(quiet_model, model_residues, values)
+    residue_differences = [(m - c) / lsb for m, c in zip(model_estimates, circuit_estimates)]
 
     differences = [m - c for m, c in zip(model, circuit)]
     for number, (level, m, c) in enumerate(zip(inputs, model, circuit), start=1):
         print(f"input_v_{number} = {level}")
         print(f"circuit_code_{number} = {c}")
         print(f"model_code_{number} = {m}")
+        print(f"model_noiseless_code_{number} = {quiet_model[number - 1]}")
+        print(f"circuit_residue_v_{number} = {circuit_residues[number - 1]:.6e}")
+        print(f"model_residue_v_{number} = {model_residues[number - 1]:.6e}")
+        print(f"residue_diff_lsb_{number} = {residue_differences[number - 1]:.4f}")
+    print(f"circuit_trim_code = {circuit_trim}")
+    print(f"model_trim_code = {int(figures['trim_code'])}")
+    print(f"model_noiseless_trim_code = {int(quiet['trim_code'])}")
+    print(f"residue_diff_lsb = {max(abs(d) for d in residue_differences):.4f}")
     print(f"worst_diff_lsb = {max(abs(d) for d in differences)}")
+
+
+def forced_carry_errors(text):
+    """The carry errors of each forced run, by trim code, in the order that the log prints them."""
+    runs, trim = {}, None
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name == "forced_trim":
+            trim = int(float(value))
+            runs[trim] = {}
+        elif name.startswith("err_lsb_") and trim is not None:
+            runs[trim][int(name[8:])] = float(value)
+    errors = {}
+    for trim, run in runs.items():
+        if sorted(run) != [32 * m for m in range(1, CODES)] or not all(map(math.isfinite, run.values())):
+            raise BenchError(f"forced: trim {trim} printed {len(run)} of 31 carry errors")
+        errors[trim] = [run[32 * m] for m in range(1, CODES)]
+    if sorted(errors) != FORCED_TRIMS:
+        raise BenchError(f"forced: runs at trim codes {sorted(errors)}, expected {FORCED_TRIMS}")
+    return errors
+
+
+def trimcodes(env):
+    params = []
+    characterise_dac(env, lambda name, value, source: params.append((name, value)))
+    values = dict(params)
+    bench = ROOT / "benches"
+    simulate(env, "forced", [kit_cells(env), bench / "cdac_frame.spice", with_root(env, bench / "cdac_forced.spice")])
+    circuit = forced_carry_errors((env["dir"] / "forced.log").read_text(errors="replace"))
+
+    worst = 0.0
+    for trim in FORCED_TRIMS:
+        model = carry_errors(values, trim)
+        differences = [m - c for m, c in zip(model, circuit[trim])]
+        worst = max(worst, max(abs(d) for d in differences))
+        print(f"circuit_mean_err_lsb_{trim} = {sum(circuit[trim]) / len(circuit[trim]):.4f}")
+        print(f"model_mean_err_lsb_{trim} = {sum(model) / len(model):.4f}")
+        print(f"circuit_worst_err_lsb_{trim} = {max(circuit[trim], key=abs):.4f}")
+        print(f"model_worst_err_lsb_{trim} = {max(model, key=abs):.4f}")
+        print(f"diff_lsb_{trim} = {max(differences, key=abs):.4f}")
+        print(f"coupling_ff_{trim} = {values[coupling_name(trim, True)] * 1e15:.2f}")
+    print(f"worst_diff_lsb = {worst:.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="model benches on parameters from block simulations")
-    parser.add_argument("bench", choices=["linearity", "spectrum", "agree"])
+    parser.add_argument("bench", choices=["linearity", "spectrum", "agree", "trimcodes"])
     args = parser.parse_args()
     env = corner()
     try:
@@ -295,6 +519,8 @@ def main():
             linearity(env)
         elif args.bench == "spectrum":
             spectrum_bench(env)
+        elif args.bench == "trimcodes":
+            trimcodes(env)
         else:
             agree(env)
     except (BenchError, ValueError) as error:

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from adcmeas import code_density, read_codes, spectrum  # noqa: E402
-from model_bench import carry_error, read_params  # noqa: E402
+from model_bench import carry_errors, read_params  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "albedo" / "spec"
 
@@ -66,24 +66,30 @@ def spectrum_plot():
 
 
 def trim_plot():
-    figure, axis = plt.subplots(figsize=(7, 3.5))
+    figure, (whole, near) = plt.subplots(1, 2, figsize=(9, 3.5), gridspec_kw={"width_ratios": [3, 2]})
     trims = np.arange(32)
-    for sample in sorted((RUNS / "linearity").glob("tt_sample_*"), key=lambda p: int(p.name.split("_")[-1])):
+    samples = sorted((RUNS / "linearity").glob("tt_sample_*"), key=lambda p: int(p.name.split("_")[-1]))
+    for sample in samples:
         values = read_params(sample / "model.params")
         found = None
         for line in (sample / "command.log").read_text().splitlines():
             if line.startswith("trim_code ="):
                 found = int(line.split("=")[1])
-        errors = [carry_error(values, int(trim)) for trim in trims]
-        axis.plot(trims, errors, color="0.6", lw=0.5)
-        if found is not None:
-            axis.plot(found, errors[found], "o", color="C0", ms=3)
-    axis.axhspan(-0.5, 0.5, color="C2", alpha=0.1)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("carry error at a multiple of 32 (LSB)")
-    axis.grid(alpha=0.3)
-    axis.set_title("carry error against trim code from each sample's extracted DAC capacitances (30 samples, tt);\n"
-                   "dots: the code that the controller's search found on the model", fontsize=9)
+        errors = [np.mean(carry_errors(values, int(trim))) for trim in trims]
+        for axis in (whole, near):
+            axis.plot(trims, errors, color="0.6", lw=0.5, marker="." if axis is near else None, ms=3)
+            if found is not None:
+                axis.plot(found, errors[found], "o", color="C0", ms=3)
+    for axis in (whole, near):
+        axis.axhspan(-0.5, 0.5, color="C2", alpha=0.1)
+        axis.set_xlabel("trim code")
+        axis.grid(alpha=0.3)
+    near.set_xlim(11.5, 20.5)
+    near.set_ylim(-1.5, 1.5)
+    near.set_title("codes 12 to 20", fontsize=9)
+    whole.set_ylabel("mean carry error at the multiples of 32 (LSB)")
+    whole.set_title(f"carry error in conversion against trim code, {len(samples)} samples at tt, lsbtop solved\n"
+                    "at each code; dots: the code that the controller's search found on the model", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trim_search.png", dpi=90)
 

@@ -17,23 +17,25 @@ module albedo_afe_model (
   localparam int Plates = 12;  // b9 b8 b7 b6 b5 bd, then l4 l3 l2 l1 l0 lt
   localparam int Trims = 6;  // t4 t3 t2 t1 t0, then the half step
   localparam int Levels = 7;
-  localparam int Scalars = 16;
+  localparam int Codes = 32;
+  localparam int Scalars = 17;
   localparam real Boltzmann = 1.380649e-23;
 
   // parameters, one a line in the file named by +params=
   real vref, vcm, temp_c, r_source, r_vcm;
   real c_top[Plates], c_lsbtop[Plates], c_trim[Trims];
   real c_top_total, c_lsbtop_total, c_bridge;
+  real c_coupling_floating[Codes], c_coupling_grounded[Codes];
   real q_top_reset, q_lsbtop_reset, storage_after_reset_s;
-  real offset_v, noise_v, tau_dac_s, tau_preamp_s;
+  real offset_v, offset_slot_v, noise_v, tau_dac_s, tau_preamp_s;
   real sampler_level[Levels], ron_branch[Levels];
   real ron_top;
 
   // state
   real v_plate[Plates];
   real v_top, v_lsbtop, q_top, q_lsbtop;
-  real v_stored;
-  logic top_held, lsbtop_held, storing, gates_on;
+  real v_stored, top_reset_step;
+  logic top_held, lsbtop_held, storing, gates_on, stored_in_slot, noiseless;
   logic last_clk_cmp;
   real step_at_ns[2], step_v[2];
   int contentions, decisions;
@@ -78,6 +80,7 @@ module albedo_afe_model (
         "q_lsbtop_reset": q_lsbtop_reset = value;
         "storage_after_reset_s": storage_after_reset_s = value;
         "offset_v": offset_v = value;
+        "offset_slot_v": offset_slot_v = value;
         "noise_v": noise_v = value;
         "tau_dac_s": tau_dac_s = value;
         "tau_preamp_s": tau_preamp_s = value;
@@ -86,9 +89,9 @@ module albedo_afe_model (
       endcase
     end
     $fclose(fd);
-    if (count != Scalars + 2 * Plates + Trims + 2 * Levels)
+    if (count != Scalars + 2 * Plates + Trims + 2 * Codes + 2 * Levels)
       $fatal(1, "model parameters: %0d lines in %s, expected %0d", count, path,
-             Scalars + 2 * Plates + Trims + 2 * Levels);
+             Scalars + 2 * Plates + Trims + 2 * Codes + 2 * Levels);
   endtask
 
   function automatic bit indexed(string name, real value);
@@ -109,6 +112,16 @@ module albedo_afe_model (
         c_trim[i] = value;
         return 1;
       end
+    for (int i = 0; i < Codes; i++) begin
+      if (name == $sformatf("c_coupling_half_floating_%0d", i)) begin
+        c_coupling_floating[i] = value;
+        return 1;
+      end
+      if (name == $sformatf("c_coupling_half_grounded_%0d", i)) begin
+        c_coupling_grounded[i] = value;
+        return 1;
+      end
+    end
     for (int i = 0; i < Levels; i++) begin
       if (name == $sformatf("sampler_level_%0d", i)) begin
         sampler_level[i] = value;
@@ -135,11 +148,13 @@ module albedo_afe_model (
     return ron * c_top[0] + (ron_top + r_vcm + r_source) * c_msb;
   endfunction
 
+  // lsbtop at the trim switches' state: the single steps, and what the floating
+  // plates' coupling to each other adds in that state
   function automatic real c_lsbtop_now();
     real c;
     c = c_lsbtop_total;
     for (int i = 0; i < Trims; i++) if (tg[Trims-1-i]) c += c_trim[i];
-    return c;
+    return c + (tg[0] ? c_coupling_grounded[tg[5:1]] : c_coupling_floating[tg[5:1]]);
   endfunction
 
   // charge of top and lsbtop: Q = C V - Cb V_other - sum of plate couplings
@@ -215,15 +230,14 @@ module albedo_afe_model (
   endfunction
 
   function automatic real ktc(real capacitance);
-    return $sqrt(Boltzmann * (temp_c + 273.15) * capacitance);
+    return noiseless ? 0.0 : $sqrt(Boltzmann * (temp_c + 273.15) * capacitance);
   endfunction
 
   // One evaluation for all controls that move in a time step. A reset that
-  // opens leaves its charge, plus kT/C, on the node. Where storage and a
-  // reset end on one edge, their order is the one measured at the switches.
+  // opens leaves its charge, plus kT/C, on the node.
   task automatic update();
-    logic stores_now, reset_first;
-    real v_before, v_seen;
+    logic stores_now, opens_top;
+    real v_before, v_seen, fraction;
 
     // the plates followed the input up to this edge if the gates were on
     if (gates_on) begin
@@ -233,11 +247,10 @@ module albedo_afe_model (
     gates_on = trk;
 
     stores_now = storing && !oos;
-    reset_first = storage_after_reset_s > 0.0;
+    opens_top = top_held && !rtop;
     storing = oos;
-    if (stores_now && !reset_first) v_stored = v_top;
 
-    if (top_held && !rtop) q_top = charge_top() + q_top_reset + ktc(c_top_total) * gaussian();
+    if (opens_top) q_top = charge_top() + q_top_reset + ktc(c_top_total) * gaussian();
     if (lsbtop_held && !rlsb) q_lsbtop = charge_lsbtop() + q_lsbtop_reset + ktc(c_lsbtop_now()) * gaussian();
     top_held = rtop;
     lsbtop_held = rlsb;
@@ -251,14 +264,26 @@ module albedo_afe_model (
       step_at_ns[0] = $realtime;
       step_v[0] = v_top - v_before;
     end
-    if (stores_now && reset_first) v_stored = v_top;
+    if (opens_top) top_reset_step = v_top - v_before;
+
+    // Storage ending on the top switch's edge keeps the share of its charge that
+    // the chain has passed by then. In a slot the resets open clocks earlier and
+    // their charge is stored whole: the slot's own offset holds what is left.
+    if (stores_now) begin
+      stored_in_slot = !top_held && !opens_top;
+      if (top_held || stored_in_slot) v_stored = v_top;
+      else begin
+        fraction = storage_after_reset_s > 0.0 ? 1.0 - $exp(-storage_after_reset_s / tau_preamp_s) : 0.0;
+        v_stored = v_top - (1.0 - fraction) * top_reset_step;
+      end
+    end
     if (top_held) q_top = charge_top();
     if (lsbtop_held) q_lsbtop = charge_lsbtop();
 
     if (clk_cmp && !last_clk_cmp) begin
       v_seen = v_top;
       for (int i = 0; i < 2; i++) v_seen -= step_v[i] * residue(($realtime - step_at_ns[i]) * 1e-9);
-      dcmp = (v_seen - v_stored - offset_v + noise_v * gaussian()) > 0.0;
+      dcmp = (v_seen - v_stored - (stored_in_slot ? offset_slot_v : offset_v) + noise_v * gaussian()) > 0.0;
       decisions += 1;
     end
     last_clk_cmp = clk_cmp;
@@ -272,10 +297,14 @@ module albedo_afe_model (
     random_state = 64'h9e3779b97f4a7c15 ^ (seed * 64'hbf58476d1ce4e5b9);
     if (random_state == 0) random_state = 1;
     load(path);
+    noiseless = $test$plusargs("noiseless");
+    if (noiseless) noise_v = 0.0;
     foreach (v_plate[k]) v_plate[k] = 0.0;
     v_top = vcm;
     v_lsbtop = 0.0;
     v_stored = vcm;
+    top_reset_step = 0.0;
+    stored_in_slot = 1'b0;
     top_held = 1'b1;
     lsbtop_held = 1'b1;
     storing = 1'b1;

@@ -8,7 +8,7 @@ module albedo_model_tb;
   real vin = 0.0, vin_slope = 0.0;
 
   real period = 62.5;
-  real release_ns;
+  real release_ns, residue_start_ns;
   int conversions, recorded;
   int codes_fd;
   string stimulus, codes_path;
@@ -97,7 +97,19 @@ module albedo_model_tb;
     codes_fd = $fopen(codes_path, "w");
     if (codes_fd == 0) $fatal(1, "tb: cannot write %s", codes_path);
     recorded = 0;
+    if ($value$plusargs("residue_start_ns=%f", residue_start_ns)) fork print_residues(); join_none
   end
+
+  // top against vcm half a clock before each conversion's last decision, bit 0 on trial,
+  // at the instants that the dc deck reads
+  task automatic print_residues();
+    real at_ns;
+    for (int number = 1; number <= conversions; number++) begin
+      at_ns = residue_start_ns + (number - 1) * 16.0 * period + 10.5 * period - 1.0;
+      #(at_ns - $realtime);
+      $display("top_residue_v_%0d = %.9e", number, dut.afe.v_top - dut.afe.vcm);
+    end
+  endtask
 
   // clock and reset edges at the midpoints of the transistor frame's 1 ns edges;
   // the input is brought up to date on every clock edge before the model reads it
