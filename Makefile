@@ -101,16 +101,28 @@ unit: deps
 # the tests: unit tests, then the whole sign-off
 test: deps all lint unit signoff
 
-# the sine bench's measurement runs on the project's Python
+# The drawn DAC's configuration runs beside the converter's, whose runs fill
+# the cores that its DRC and LVS leave idle; its report follows. The sine
+# bench's measurement runs on the project's Python.
 signoff: deps all
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/albedo_cdac.toml
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/albedo.toml
+	@PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/albedo_cdac.toml > build/albedo_cdac.signoff.log 2>&1 & \
+	  cdac=$$!; \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/albedo.toml; converter=$$?; \
+	  wait $$cdac; drawn=$$?; \
+	  cat build/albedo_cdac.signoff.log; \
+	  test $$converter -eq 0 && test $$drawn -eq 0
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# main bench: the whole converter on the DC set at the typical corner
+# main bench: the whole converter on the DC set at the typical corner. signoff
+# sim returns 1 while rows of the project's own are open, so the target fails
+# only when the bench gave no figures, which voids every row of its run.
 bench: deps all
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/albedo.toml dc --corner tt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/albedo.toml dc --corner tt --out build/bench || true
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@grep -Eq '^dc_codes,tt,[-+0-9.eE]+,' build/bench/spec/values.csv 2>/dev/null \
+	  || { echo "the dc bench gave no figures: see build/bench/spec/dc/tt/run.log"; exit 1; }
 
 # outside CI: the short block benches at the crossings of the specification's ranges
 JOBS ?= 6

@@ -414,3 +414,140 @@ earlier. A step of the input from 0.2 to 1.2 V after bst rose converted to
 resets). Ramps and sines saw only a constant delay. The model now brings
 the MSB plates to the present input, with its tracking lag, before any
 edge is applied while the gates are on.
+
+Trim plates coupled in the drawn bank
+-------------------------------------
+
+The first drawn trim bank had neither a ring nor a shield. Its floating
+plates sat 1.2 µm apart in met3 and their met2 lines ran under other bits'
+plates, so the extraction held 16.1 fF from t3 to t4, 11.4 fF from t2 to t3
+and 6.1 fF from t1 to t4. Each step then depended on the state of the other
+bits, and the cdac bench's 31 steps showed jumps at codes 12 and 20 (0.190
+and 0.271 LSB between neighbours near 0.26 and 0.22 LSB, tt, extracted). The
+bank now has a ring of dummy units, a met3 fence 1.2 µm from every bottom
+plate, a met2 vss plane under the plates, met1 plate lines with met1 vss
+lines between them and vss between the buses. The three couplings are 1.4,
+0.8 and 0.7 fF, and no step departs from the mean of its neighbours by more
+than 0.007 LSB at any corner (trim_step_departure row).
+
+The model had built lsbtop's trim capacitance from single-switch steps. A
+single step grounds the coupling of its plate to the floating ones, so the
+sum counts each coupling about twice, and the model put code 15 at
++0.015 LSB of carry error where the carry run of the same DAC gave -0.127.
+The model now solves the extracted capacitance network of the DAC at each
+code, closed plates grounded and open ones floating on their switches'
+drain junctions, and adds the difference to the steps measured through the
+drivers. On the unshielded bank that difference was -36 fF at code 15, and
+the model then gave -0.121 LSB.
+
+A fence that broke the MIM rules
+--------------------------------
+
+The first fence filled the 1.2 µm gaps between trim plates and broke
+capm.2b_a, capm.11 and met3.3d. The gaps were widened so that the fence
+keeps 1.2 µm from every bottom plate, and the trim pitch grew by 1.8 µm.
+
+Trim steps shrunk by the shield
+-------------------------------
+
+With the shield each trim plate's load to ground rose to 15 to 20 fF, and
+the mean step fell from 0.241 to 0.208 LSB. The small bits lost more,
+because their plate lines are long for their size (20.3 fF a unit on t0
+against 15.5 fF on t4), and their carry steps came out 10 to 20 % wide. The
+trim units are now sized bit by bit, 6.205 to 6.33 µm, by a least-squares
+fit on the extracted network, and the half-step capacitor, whose bottom plate
+fills a whole unit's footprint, was 0.40 of a step until it grew from 4.355
+to 4.755 µm. The bridge was then re-sized from the new extraction to
+13.02 µm (Cp 458.7 fF, of which 233.6 fF are the floating trim plates).
+
+The trim steps taper by construction
+------------------------------------
+
+The steps fall smoothly from 0.32 LSB at the first code to 0.20 LSB at the
+last, and the worst step departs from the mean of all steps by 0.07 LSB.
+No drawing can change this. The weighing error goes as one over lsbtop's
+whole capacitance, so each step goes as one over its square, and the 31
+codes add about 24 % to it. The same network with ideal capacitors gives
+0.074 LSB. The row of the project's own therefore holds the departure from
+the mean of a step's two neighbours, which sees a coupling between plates
+and not the taper. The search itself is not hurt by the taper, since every
+step is positive and none is wider than twice the mean.
+
+cdac bench at 1.8 V at every corner
+-----------------------------------
+
+The circuit of the cdac bench moved into an include file so that the
+model's forced-trim deck could share it. Its ``.param`` line for the
+supplies came with it, and ngspice keeps the last definition of a
+parameter, so the cdac bench and the forced-trim runs were at 1.8 V at every
+corner. The model's forced-trim comparison showed it first, as a 0.01 LSB
+difference at every code at ss_cold. The supplies' ``.param`` line is back in
+the top deck, where the corner's values follow it.
+
+Reset charge partly stored in the weighing
+------------------------------------------
+
+In a 4-clock calibration slot the resets opened half a clock before offset
+storage ended, but stage 1's output settles on the storage node through
+about 28.7 kΩ and 0.40 pF (11.5 ns, 14.2 ns at ss_cold), so only about 95 %
+of the reset step was stored and -56 µV (-0.041 LSB) were left in every
+weighing at tt. The offset bench drove top through 50 Ω and saw none of it.
+The slot is now six clocks, the resets open three clocks before storage
+ends (187.5 ns at 16 MHz, 93.7 ns at 32 MHz), and ready rises 56 clocks
+after reset release. The offset bench adds a search in the slot's edge
+order with top floating on the extracted DAC: it reads +57 µV with the old
+half clock and the held search's figure with the new gap (tt).
+
+Trim plates below ground at the end of a weighing
+-------------------------------------------------
+
+After the previous fix the trial trim plate still went to -0.43 to
+-0.53 V at the end of each weighing, when the LSB array fell from vref while
+the plate was held at ground by its switch, so 2.51 V stood across the
+switch's gate oxide at ff_hot. The LSB array now returns in two steps of
+half its weight with lsbtop floating, the conversion's park does the same
+and lsbtop is reset only when tracking starts, and the LSB and termination
+pull-downs are 0.5 µm long, as the MSB ones, so that lsbtop falls about
+three times more slowly. The trim plates now reach -0.167 V at ff_hot.
+The row stays open, because every downward step of lsbtop pulls a grounded
+trim plate below ground through its switch, and the bit cycles of a
+conversion make such steps. The three tries are recorded with the
+trim_stress row.
+
+Offset samples moved by the bench's own devices
+-----------------------------------------------
+
+Putting the DAC and the reset switches ahead of the comparator in the offset
+deck changed the order of the mismatch draws, and the offset's 3σ over the
+10 samples read 0.123 LSB against 0.096 LSB. The comparator and its clock
+buffers are now instantiated first, and the samples are the old ones.
+
+Floating nodes at the operating point
+-------------------------------------
+
+The first measurement of one LSB at top left top and lsbtop on 1e15 Ω paths.
+Junction leakage then moved top by volts at the operating point, which
+unbalanced the first preamplifier and threw the attenuation off by 0.4 %.
+Paths of 1 GΩ, far above the nodes' reactance at the measuring frequency,
+fixed it.
+
+Storage order as a switch in the model
+--------------------------------------
+
+In conversion offset storage and the top switch end on one edge, and which
+falls first is a matter of picoseconds (storage 16 ps earlier at tt and
+ff_hot). The model stored the whole top-switch step (1.03 mV) or none of it
+by the sign of that skew, so a few picoseconds could move it by about
+0.7 LSB where the circuit does not move. The model now stores the share
+1 - exp(-Δt/τ) of the step, with Δt from the top switch to the end of
+storage and τ the preamplifier chain's time constant, and none when storage
+ends first.
+
+One LSB at the comparator referred to the reference
+---------------------------------------------------
+
+The noise, offset and comparator benches divided by 1.5 V / 1024, and the
+model converted the offset back to volts the same way. One LSB at top is
+that times the DAC's attenuation (0.930 at tt), so both figures read 7 %
+low. Each bench now measures the attenuation on the extracted DAC with
+top's loads, and the model takes the offsets in microvolts at top.

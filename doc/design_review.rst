@@ -275,3 +275,96 @@ from `make carry-mc` (doc/crossings.rst).
      - Both are run on the extracted DAC.
      - make carry-mc (50 samples at tt) and make crossings (cdac bench at
        four crossings), doc/crossings.rst
+
+Review of the drawn DAC, the model and the logic
+------------------------------------------------
+
+The converter with its DAC drawn and extracted was reviewed on a clean-clone
+sign-off run, its values and extracted netlist, the netlists of every leaf
+cell, the model and its benches, and a short run of the calibration slot at
+tt. Figures below are from the sign-off run of both configurations named in
+the README, Results (extracted DAC, the other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - The drawn bank's floating trim plates coupled to each other (t3-t4
+       16.1 fF, t2-t3 11.4 fF, t1-t4 6.1 fF), and the model built lsbtop
+       from single-switch steps: code 15 at +0.015 LSB on the model against
+       -0.127 on the carry run.
+     - A dummy ring, a met3 fence, a met2 vss plane and vss lines between
+       the plate lines in the bank (couplings 1.4, 0.8 and 0.7 fF), trim
+       units sized bit by bit and the bridge re-sized from the new
+       extraction. The model solves the extracted network at each of the 32
+       codes with the half step floating and grounded.
+     - trim_step_departure row (cdac bench, 0.003 to 0.007 LSB); the 31
+       steps printed (0.20 to 0.32 LSB, every one positive);
+       trim_code_agreement row (trimcodes bench, trim forced to 14 to 17:
+       0.009, 0.013 and 0.006 LSB at tt, ss_cold and ff_hot)
+   * - V2
+     - medium
+     - The resets opened 31.25 ns before storage ended, about 95 % of the
+       reset step was stored, and -0.041 LSB was left in every weighing at
+       tt, which the offset bench (top through 50 Ω) did not see.
+     - Six-clock slots: the resets open three clocks before storage ends
+       (187.5 ns at 16 MHz, 93.7 ns at 32 MHz), and ready rises 56 clocks
+       (3.5 µs) after reset release. The offset bench adds a search in the
+       slot's edge order with top floating on the extracted DAC, and the
+       model's weighings take that offset.
+     - calibration_reset_before_storage row at 85 ns (187.5 ns at every
+       corner) and its 32 MHz row (93.7 ns, dc2m); offset bench
+       offset_slot_lsb; the dc bench and the model find the same trim code
+       at every corner (16, 16 and 15, agree bench)
+   * - V3
+     - medium
+     - model_agreement was met at its limit on integer codes because one
+       input sits 0.025 LSB below a code edge, where the model's noise
+       decides.
+     - The agree bench compares the input estimated from the code with
+       bit 0 on trial and top's residue before the last decision, the model
+       with its noise off against the transistors.
+     - residue_agreement row: 0.003, 0.009 and 0.006 LSB at tt, ss_cold and
+       ff_hot; model_agreement stays as locked (1, 1 and 0 LSB)
+   * - V4
+     - medium
+     - The comparator benches referred noise and offset to 1.5 V / 1024,
+       not through the DAC's attenuation, so both read 7 % low.
+     - Each bench measures the attenuation on the extracted DAC with top's
+       loads (0.930 at tt, 1.363 mV a LSB at top) and refers its figures
+       through it. The model takes its offsets in microvolts at top.
+     - comparator_noise row: 0.088, 0.070 and 0.105 LSB rms (0.082, 0.065
+       and 0.097 before); offset_after_storage row, 3σ 0.104 LSB (0.096
+       before)
+   * - V5
+     - medium
+     - The model stored the top switch's charge in conversion wholly or not
+       at all by the sign of a skew of a few picoseconds, a 0.76 LSB swing.
+     - The stored share is 1 - exp(-Δt/τ) of the step, with the
+       preamplifier chain's time constant, and none when storage ends
+       first.
+     - residue_agreement row
+   * - V6
+     - medium
+     - switch_stress listed its attempts as sentences, and the sign-off
+       reported an error for the row.
+     - One record file for each attempt (doc/attempts), listed by path.
+     - the sign-off run shows switch_stress failing with its figure (-0.16
+       to -0.20 V over the corners) and recorded as out of reach
+   * - V7
+     - medium
+     - The trial trim plate dipped to -0.53 V at ff_hot at the end of each
+       weighing, 2.51 V across its switch's gate oxide.
+     - The LSB array returns in two halves with lsbtop floating, in the slot
+       and in the conversion's park, lsbtop is reset only when tracking
+       starts, and the LSB pull-downs are 0.5 µm long.
+     - trim_stress row, missed at -0.142, -0.196 and -0.167 V at tt,
+       ss_cold and ff_hot after three recorded tries and listed in
+       signoff/pending
