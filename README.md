@@ -168,7 +168,7 @@ the co-simulated controller) takes about 5 minutes of CPU time
 (`make bench`). A model bench takes about one and a half minutes, almost
 all of it in its block simulations, the agree bench adds one whole-circuit
 dc run, and the trimcodes bench four carry runs of the DAC and drivers.
-CI_TIME_SENTENCE
+The whole CI run has not been timed on this circuit yet.
 `make crossings` and `make carry-mc` took about 7 and 59 minutes on 3 cores
 (JOBS=3) on the earlier circuit.
 
