@@ -39,7 +39,7 @@ let nconv = 16
 let tstop = tsample + (nconv - 1)*16*tclk + 13*tclk
 save v(eoc) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 save v(xadc.top) v(xadc.lsbtop)
-tran 0.2n $&tstop
+tran 0.5n $&tstop
 
 let threshold = vccd/2
 source $ROOT/benches/read_codes.ngs
