@@ -170,7 +170,10 @@ the co-simulated controller) takes about 5 minutes of CPU time
 (`make bench`). A model bench takes about one and a half minutes, almost
 all of it in its block simulations, the agree bench adds one whole-circuit
 dc run, and the trimcodes bench four carry runs of the DAC and drivers.
-The whole CI run has not been timed on this circuit yet.
+The whole CI run, from a clean clone with an empty HOME (`bash .ci/run`,
+both sign-off configurations side by side), took 24.5 minutes on 8 cores
+(about 163 CPU-minutes in the converter's runs) and gave the same values.csv
+as the run above.
 `make crossings` and `make carry-mc` took about 7 and 59 minutes on 3 cores
 (JOBS=3) on the earlier circuit.
 
