@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
 
 from adcmeas import code_density, read_codes, spectrum  # noqa: E402
-from size_bridge import FINGERS, SWITCH_DRAIN, node_matrix  # noqa: E402
+from size_bridge import FINGERS, GROUND, SWITCH_DRAIN, mim, node_matrix  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "albedo_model"
 PLATES = ["b9", "b8", "b7", "b6", "b5", "bd", "l4", "l3", "l2", "l1", "l0", "lt"]
@@ -21,7 +21,6 @@ TRIMS = ["t4", "t3", "t2", "t1", "t0", "th"]
 BITS = ["l0", "l1", "l2", "l3", "l4", "b5", "b6", "b7", "b8", "b9"]
 LEVELS = 7
 CODES = 32
-GROUND = {"0", "vss", "untied_substrate"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # whole-circuit dc set: inputs change two clocks after each sampling instant
@@ -149,7 +148,7 @@ def mim_corner(header, pdk):
     return kit_value(match[1], "camimc"), kit_value(match[1], "cpmimc"), widening
 
 
-def cdac_capacitors(netlist, mim):
+def cdac_capacitors(netlist, corner_mim):
     """Capacitance between each pair of nets of the extracted albedo_cdac, MIM devices and wiring summed."""
     try:
         text = Path(netlist).read_text()
@@ -158,7 +157,6 @@ def cdac_capacitors(netlist, mim):
     block = re.search(r"^\.subckt\s+albedo_cdac\s.*?^\.ends", text, re.M | re.S | re.I)
     if not block:
         raise BenchError(f"{netlist}: no subcircuit albedo_cdac")
-    area, perimeter, widening = mim
     capacitors = {}
     for line in block[0].splitlines()[1:-1]:
         words = line.split()
@@ -167,8 +165,7 @@ def cdac_capacitors(netlist, mim):
         try:
             if words[0][0] in "Xx" and words[3] == "sky130_fd_pr__cap_mim_m3_1":
                 size = dict(word.split("=") for word in words[4:])
-                w, l = float(size["w"]) + widening, float(size["l"]) + widening
-                farads = area * w * l + perimeter * 2 * (w + l)
+                farads = mim(float(size["w"]), float(size["l"]), corner_mim)
             elif words[0][0] in "Cc" and len(words) == 4:
                 farads = float(words[3])
             elif words[0][0] in "Rr" and len(words) == 4:
