@@ -49,7 +49,8 @@ vclk2 clk_source clk_first pulse(0 {vccd} {21*tclk} 1n 1n {0.5*tclk-1n} {tclk} 1
 xoos oos_source 0 0 vccd vccd oos sky130_fd_sc_hd__buf_2
 xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
 
-xcmp inp inn oos clk dcmp vdda 0 albedo_cmp
+vcmp_en cmp_en 0 {vccd}
+xcmp inp inn oos clk 0 cmp_en 0 dcmp vdda 0 albedo_cmp
 cload dcmp 0 5f
 
 * latch alone, fired once from a small input at its pins

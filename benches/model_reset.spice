@@ -7,6 +7,7 @@
 
 vvdda vdda 0 {vdd}
 vvccd vccd 0 {vccd}
+vcmp_en cmp_en 0 {vccd}
 vvref vref_src 0 {vref}
 rvref vref_src vref 50
 vvcm vcm_src 0 {vcm}
@@ -14,7 +15,7 @@ rvcm vcm_src vcm 50
 vvin vin_src 0 {vcm}
 rvin vin_src vin 50
 
-xafe vin vref vcm trk bst rtop rlsb oos clk_cmp
+xafe vin vref vcm trk bst rtop rlsb oos clk_cmp 0 cmp_en 0
 + pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd
 + lb4 lb3 lb2 lb1 lb0 lbt tg4 tg3 tg2 tg1 tg0 tgh
 + dcmp top lsbtop vdda 0 albedo_afe

@@ -10,8 +10,9 @@ rtop top_source inp 50
 ctop inp 0 6.7p
 voos oos 0 0
 vclk clk 0 0
+vcmp_en cmp_en 0 {vccd}
 
-xcmp inp inn oos clk dcmp vdda 0 albedo_cmp
+xcmp inp inn oos clk 0 cmp_en 0 dcmp vdda 0 albedo_cmp
 cload dcmp 0 5f
 
 * voltage across each pair of storage capacitors, differential

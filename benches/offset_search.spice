@@ -9,7 +9,8 @@ rcm vcm_source inn 50
 * with the devices below
 xoos oos_source 0 0 vccd vccd oos sky130_fd_sc_hd__buf_2
 xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
-xcmp inp inn oos clk dcmp vdda 0 albedo_cmp
+vcmp_en cmp_en 0 {vccd}
+xcmp inp inn oos clk 0 cmp_en 0 dcmp vdda 0 albedo_cmp
 cload dcmp 0 5f
 
 * top on the extracted dac with the sampler's top switch and lsbtop reset,

@@ -6,7 +6,7 @@
 + vdda vccd vss
 
 * analog
-xafe vin vref vcm trk bst rtop rlsb oos clk_cmp
+xafe vin vref vcm trk bst rtop rlsb oos clk_cmp vss vccd vss
 + pg9 pg8 pg7 pg6 pg5 pgd ng9 ng8 ng7 ng6 ng5 ngd
 + lb4 lb3 lb2 lb1 lb0 lbt tg4 tg3 tg2 tg1 tg0 tgh
 + dcmp top lsbtop vdda vss albedo_afe

@@ -1,4 +1,4 @@
-.subckt albedo_cmp inp inn oos clk_cmp dcmp vdda vss
+.subckt albedo_cmp inp inn oos clk_cmp bias_pd cmp_en cmp_fast dcmp vdda vss
 xbias vbn vcmi vdda vss albedo_bias
 xpre1 inp inn oos vbn vcmi midp midn vdda vss albedo_preamp
 xpre2 midp midn oos vbn vcmi latp latn vdda vss albedo_preamp
