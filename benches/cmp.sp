@@ -1,13 +1,15 @@
 albedo comparator decisions, power and bit-cycle residue
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/albedo_bias.spice
-.include ../build/xschem/albedo_preamp.spice
+.include ../build/xschem/albedo_preamp1.spice
+.include ../build/xschem/albedo_preamp2.spice
 .include ../build/xschem/albedo_latch.spice
 .include ../build/xschem/albedo_cdac.spice
 .include ../spice/albedo_cmp.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tclk=62.5n
 .include top_lsb.spice
+.csparam vccd_level={vccd}
 
 * supplies and vcm, the kit buffers on their own vccd
 vsupply vdda 0 {vdd}
@@ -49,33 +51,40 @@ vclk2 clk_source clk_first pulse(0 {vccd} {21*tclk} 1n 1n {0.5*tclk-1n} {tclk} 1
 xoos oos_source 0 0 vccd vccd oos sky130_fd_sc_hd__buf_2
 xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
 
-vcmp_en cmp_en 0 {vccd}
-xcmp inp inn oos clk 0 cmp_en 0 dcmp vdda 0 albedo_cmp
+* comparator controls as the converter drives them: bias on, enabled, and
+* the 1 ms/s current unless the fast run raises cmp_fast
+vbias_pd bias_pd_source 0 0
+vcmp_en cmp_en_source 0 {vccd}
+vcmp_fast cmp_fast_source 0 0
+xbias_pd bias_pd_source 0 0 vccd vccd bias_pd sky130_fd_sc_hd__buf_2
+xcmp_en cmp_en_source 0 0 vccd vccd cmp_en sky130_fd_sc_hd__buf_2
+xcmp_fast cmp_fast_source 0 0 vccd vccd cmp_fast sky130_fd_sc_hd__buf_2
+xcmp inp inn oos clk bias_pd cmp_en cmp_fast dcmp vdda 0 albedo_cmp
 cload dcmp 0 5f
 
 * latch alone, fired once from a small input at its pins
-* each pin sees the second preamplifier's 28.7 kohm load and 10 ff drain
-* load behind its 400 ff storage capacitor, as in the converter. 100 meg
+* each pin sees the second preamplifier's 67 kohm load and 10 ff drain
+* load behind its 130 ff storage capacitor, as in the converter. 100 meg
 * stands in for the storage reset and sets the dc level (40 us, against a
 * 20 ns window). Its own supply keeps it out of power_uw.
 vsupply_alone vdda_alone 0 {vdd}
-xbias_alone vbn_alone vcmi_alone vdda_alone 0 albedo_bias
+xbias_alone bias_pd vbn_alone vcmi_alone vdda_alone 0 albedo_bias
 vsmall small 0 1e-4
 bsmallp small_p 0 v = v(vcmi_alone) + v(small)/2
 bsmalln small_n 0 v = v(vcmi_alone) - v(small)/2
-rdrainp small_p drain_p 28.7k
-rdrainn small_n drain_n 28.7k
+rdrainp small_p drain_p 67k
+rdrainn small_n drain_n 67k
 cdrainp drain_p 0 10f
 cdrainn drain_n 0 10f
-cstorep drain_p alone_p 400f
-cstoren drain_n alone_n 400f
+cstorep drain_p alone_p 130f
+cstoren drain_n alone_n 130f
 rholdp small_p alone_p 100meg
 rholdn small_n alone_n 100meg
 cwirep alone_p 0 5f
 cwiren alone_n 0 5f
 vclk_alone clk_alone_source 0 pwl(0 0 20n 0 21n {vccd})
 xclk_alone clk_alone_source 0 0 vccd vccd clk_alone sky130_fd_sc_hd__buf_2
-xalone alone_p alone_n clk_alone vbn_alone dcmp_alone vdda_alone 0 albedo_latch
+xalone alone_p alone_n clk_alone vbn_alone cmp_en cmp_fast dcmp_alone vdda_alone 0 albedo_latch
 cload_alone dcmp_alone 0 5f
 
 .control
@@ -112,15 +121,20 @@ while index < 11
 end
 let failed = 11 - passed
 
-* residue: latch input against its final value after the +100 to +1 lsb step
+* residue: latch input against its final value after the +100 to +1 lsb
+* step, in lsb at the input, half a 16 mhz clock less 2 ns after the step;
+* tau from the tail of the settling, between 2 and 0.25 lsb
 let latch_in = v(xcmp.latp) - v(xcmp.latn)
 meas tran latch_zero find latch_in at={20.45*62.5n}
 meas tran latch_final find latch_in at={31.9*62.5n}
-let threshold = 0.25*abs(latch_final - latch_zero)
-let residue_error = abs(latch_in - latch_final)
-meas tran residue_end when residue_error=threshold cross=last from={21.5*62.5n} to={31.9*62.5n}
+let one_lsb = abs(latch_final - latch_zero)
+let residue_error = abs(latch_in - latch_final)/one_lsb
+meas tran residue_end when residue_error=0.25 cross=last from={21.5*62.5n} to={31.9*62.5n}
 let residue_ns = 1e9*(residue_end - 21.5*t)
 let chain_gain = (latch_final - latch_zero)/$lsb
+meas tran residue_late find residue_error at={21.5*62.5n + 29.25n}
+meas tran tail_start when residue_error=2 cross=last from={21.5*62.5n} to={31.9*62.5n}
+let tau_value = 1e9*(residue_end - tail_start)/ln(8)
 
 * latch delay of a -0.5 lsb decision
 meas tran clock_edge when v(clk)=0.9 rise=2
@@ -133,6 +147,33 @@ set failed_count = $&failed
 set residue = $&residue_ns
 set gain = $&chain_gain
 set decide = $&decide_ns
+set residue_lsb = $&residue_late
+set tau = $&tau_value
+destroy all
+
+* fast mode: the same conversions with cmp_fast high, read half a 32 mhz
+* clock less 2 ns after the step
+alter vcmp_fast dc = $&vccd_level
+save vdda vsupply#branch xcmp.latp xcmp.latn
+let stop = 21.5*62.5n + 200n
+tran 0.05n $&stop
+meas tran supply_fast avg i(vsupply) from=0 to=1000n
+let power_fast_uw = -1e6*supply_fast*v(vdda)[0]
+let latch_in = v(xcmp.latp) - v(xcmp.latn)
+meas tran fast_zero find latch_in at={20.45*62.5n}
+meas tran fast_final find latch_in at={21.5*62.5n + 190n}
+let one_lsb = abs(fast_final - fast_zero)
+let residue_error = abs(latch_in - fast_final)/one_lsb
+meas tran fast_late find residue_error at={21.5*62.5n + 13.6n}
+meas tran fast_end when residue_error=0.25 cross=last from={21.5*62.5n} to={21.5*62.5n + 190n}
+meas tran fast_start when residue_error=2 cross=last from={21.5*62.5n} to={21.5*62.5n + 190n}
+let tau_fast_value = 1e9*(fast_end - fast_start)/ln(8)
+let fast_gain = (fast_final - fast_zero)/$lsb
+set power_fast = $&power_fast_uw
+set residue_fast_lsb = $&fast_late
+set tau_fast = $&tau_fast_value
+set gain_fast = $&fast_gain
+alter vcmp_fast dc = 0
 destroy all
 
 * latch decision time from +0.1 and -0.1 mv at its pins, the worse of the two
@@ -180,7 +221,13 @@ echo "offset_lsb = $&offset_lsb"
 echo "decisions_passed = $passed_count"
 echo "decisions_failed = $failed_count"
 echo "residue_ns = $residue"
+echo "residue_lsb = $residue_lsb"
+echo "tau_ns = $tau"
 echo "chain_gain = $gain"
+echo "power_fast_uw = $power_fast"
+echo "residue_fast_lsb = $residue_fast_lsb"
+echo "tau_fast_ns = $tau_fast"
+echo "chain_gain_fast = $gain_fast"
 echo "decide_ns = $decide"
 echo "latch_decide_ns = $latch_worst"
 .endc

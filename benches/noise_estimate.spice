@@ -10,9 +10,16 @@ rtop top_source inp 50
 ctop inp 0 6.7p
 voos oos 0 0
 vclk clk 0 0
-vcmp_en cmp_en 0 {vccd}
+* comparator controls through the kit buffers: bias on, enabled, 1 ms/s current
+vdigital vccd 0 {vccd}
+vbias_pd bias_pd_source 0 0
+vcmp_en cmp_en_source 0 {vccd}
+vcmp_fast cmp_fast_source 0 0
+xbias_pd bias_pd_source 0 0 vccd vccd bias_pd sky130_fd_sc_hd__buf_2
+xcmp_en cmp_en_source 0 0 vccd vccd cmp_en sky130_fd_sc_hd__buf_2
+xcmp_fast cmp_fast_source 0 0 vccd vccd cmp_fast sky130_fd_sc_hd__buf_2
 
-xcmp inp inn oos clk 0 cmp_en 0 dcmp vdda 0 albedo_cmp
+xcmp inp inn oos clk bias_pd cmp_en cmp_fast dcmp vdda 0 albedo_cmp
 cload dcmp 0 5f
 
 * voltage across each pair of storage capacitors, differential
@@ -56,7 +63,9 @@ set bandwidth = $&chain_bw_mhz
 * each conversion cancels what lies well below that
 noise v(xcmp.latp, xcmp.latn) vin dec 20 1e5 1e10 1
 let chain_rms_lsb = onoise_total/$gainv/($lsb_top*1e-6)
-let load_noise_uv = 1e6*sqrt(onoise_total_r.xcmp.xpre1.xr1.rbody^2 + onoise_total_r.xcmp.xpre1.xr2.rbody^2)/$gainv
+let load_power = onoise_total_r.xcmp.xpre1.xr1.rbody^2 + onoise_total_r.xcmp.xpre1.xr2.rbody^2
+let load_power = load_power + onoise_total_r.xcmp.xpre1.xr3.rbody^2 + onoise_total_r.xcmp.xpre1.xr4.rbody^2
+let load_noise_uv = 1e6*sqrt(load_power)/$gainv
 set chain = $&chain_rms_lsb
 set load_noise = $&load_noise_uv
 destroy all

@@ -1,7 +1,8 @@
 albedo comparator offset after storage, one mismatch sample
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/albedo_bias.spice
-.include ../build/xschem/albedo_preamp.spice
+.include ../build/xschem/albedo_preamp1.spice
+.include ../build/xschem/albedo_preamp2.spice
 .include ../build/xschem/albedo_latch.spice
 .include ../build/xschem/albedo_cdac.spice
 .include ../spice/albedo_cmp.spice

@@ -9,8 +9,13 @@ rcm vcm_source inn 50
 * with the devices below
 xoos oos_source 0 0 vccd vccd oos sky130_fd_sc_hd__buf_2
 xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
-vcmp_en cmp_en 0 {vccd}
-xcmp inp inn oos clk 0 cmp_en 0 dcmp vdda 0 albedo_cmp
+vbias_pd bias_pd_source 0 0
+vcmp_en cmp_en_source 0 {vccd}
+vcmp_fast cmp_fast_source 0 0
+xbias_pd bias_pd_source 0 0 vccd vccd bias_pd sky130_fd_sc_hd__buf_2
+xcmp_en cmp_en_source 0 0 vccd vccd cmp_en sky130_fd_sc_hd__buf_2
+xcmp_fast cmp_fast_source 0 0 vccd vccd cmp_fast sky130_fd_sc_hd__buf_2
+xcmp inp inn oos clk bias_pd cmp_en cmp_fast dcmp vdda 0 albedo_cmp
 cload dcmp 0 5f
 
 * top on the extracted dac with the sampler's top switch and lsbtop reset,

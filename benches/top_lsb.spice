@@ -32,9 +32,9 @@ rlsbm_lsbtop lsbm_lsbtop 0 1e9
 * the attenuation, at half their simulation time.
 xlsbm_in1 lsbm_dp lsbm_top lsbm_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xlsbm_in2 lsbm_dn lsbm_vcm lsbm_tail 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-rlsbm_dp lsbm_vdda lsbm_dp 28.7k
-rlsbm_dn lsbm_vdda lsbm_dn 28.7k
-ilsbm_tail lsbm_tail 0 29u
+rlsbm_dp lsbm_vdda lsbm_dp 52.9k
+rlsbm_dn lsbm_vdda lsbm_dn 52.9k
+ilsbm_tail lsbm_tail 0 15.5u
 clsbm_wire lsbm_top 0 25f
 
 .control

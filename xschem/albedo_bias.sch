@@ -5,6 +5,7 @@ K {}
 V {}
 S {}
 E {}
+C {devices/ipin.sym} -500 -90 0 0 {name=p5 lab=bias_pd}
 C {devices/opin.sym} -500 -60 0 0 {name=p1 lab=vbn}
 C {devices/opin.sym} -500 -30 0 0 {name=p2 lab=vcmi}
 C {devices/iopin.sym} -500 0 0 0 {name=p3 lab=vdda}
@@ -155,14 +156,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l38 sig_type=std_logic lab=start}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l39 sig_type=std_logic lab=pdv}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l40 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l41 sig_type=std_logic lab=vdda}
-T {weak keeper, about 0.5 ua, holds start high in the zero state} 1490 -10 0 0 0.2 0.2 {}
+T {weak keeper, about 0.5 ua, holds start high in the zero state; its gate goes to vdda in power-down, where it drew 0.31 ua at ss_cold} 1490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l42 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l42 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l43 sig_type=std_logic lab=start}
-T {start follows vdda as it ramps} 1790 -10 0 0 0.2 0.2 {}
+T {start follows vdda as it ramps, and pdb as power-down ends, which kicks the core awake; pdb stays low while vdda ramps in power-down} 1790 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 250 0 0 {name=M9
 L=0.5
 W=2
@@ -214,3 +215,122 @@ C {devices/lab_pin.sym} 1980 250 0 0 {name=l53 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 2020 280 0 1 {name=l54 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2020 250 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {follower that lifts vbn at start} 2090 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l56 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l57 sig_type=std_logic lab=bias_pd}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l59 sig_type=std_logic lab=vss}
+T {power-down: holds vbn, so every tail and the start-up stay off} 2490 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M13
+L=0.15
+W=0.42
+nf=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 220 0 1 {name=l60 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l61 sig_type=std_logic lab=bias_pd}
+C {devices/lab_pin.sym} 2420 280 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 250 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {power-down: clamps start, which a vdda ramp would otherwise lift through c2 into a fight with m12 and m14} 2490 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 500 0 0 {name=M14
+L=0.15
+W=0.42
+nf=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 470 0 1 {name=l64 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2380 500 0 0 {name=l65 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2420 530 0 1 {name=l66 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2420 500 0 1 {name=l67 sig_type=std_logic lab=vdda}
+T {power-down: holds nb at vdda, so m1 to m3 are off} 2490 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M15
+L=0.15
+W=0.42
+nf=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l68 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l69 sig_type=std_logic lab=bias_pd}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {bias_pd from vccd inverted on vdda, minimum} 2890 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 250 0 0 {name=M16
+L=0.15
+W=0.84
+nf=1
+ad=0.2436 as=0.2436
+pd=2.26 ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 220 0 1 {name=l72 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2780 250 0 0 {name=l73 sig_type=std_logic lab=bias_pd}
+C {devices/lab_pin.sym} 2820 280 0 1 {name=l74 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2820 250 0 1 {name=l75 sig_type=std_logic lab=vdda}
+T {twice m15 for equal edges} 2890 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M17
+L=0.15
+W=0.42
+nf=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -30 0 1 {name=l76 sig_type=std_logic lab=pdv}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l77 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {bias_pd at vdda level for the keeper gate, minimum} 3290 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 250 0 0 {name=M18
+L=0.15
+W=0.84
+nf=1
+ad=0.2436 as=0.2436
+pd=2.26 ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 220 0 1 {name=l80 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3180 250 0 0 {name=l81 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 3220 280 0 1 {name=l82 sig_type=std_logic lab=pdv}
+C {devices/lab_pin.sym} 3220 250 0 1 {name=l83 sig_type=std_logic lab=vdda}
+T {twice m17} 3290 240 0 0 0.2 0.2 {}

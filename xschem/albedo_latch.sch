@@ -9,6 +9,8 @@ C {devices/ipin.sym} -500 -60 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -500 -30 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -500 0 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -500 15 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -500 20 0 0 {name=p8 lab=cmp_en}
+C {devices/ipin.sym} -500 25 0 0 {name=p9 lab=cmp_fast}
 C {devices/opin.sym} -500 30 0 0 {name=p4 lab=dcmp}
 C {devices/iopin.sym} -500 60 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -500 90 0 0 {name=p6 lab=vss}
@@ -506,12 +508,12 @@ C {devices/lab_pin.sym} 2020 1030 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {matches m25} 2090 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M30
-L=1
-W=16
+L=2
+W=8
 nf=1
-ad=4.64 as=4.64
-pd=32.58 ps=32.58
-nrd=0.0181 nrs=0.0181
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
@@ -521,14 +523,14 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l200 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l201 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l202 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {follower isolates the stored input from latch kickback, which otherwise left 100 mv on the storage caps; 16 um2, since its mismatch is most of the latch offset; its lower vgs lifts the pair gates, which sets the latch speed} 2490 -10 0 0 0.2 0.2 {}
+T {follower isolates the stored input from latch kickback, which otherwise left 100 mv on the storage caps; its mismatch is most of the latch offset; its lower vgs lifts the pair gates, which sets the latch speed; 16 um2 for its offset, long and narrow so that it loads the storage capacitor little} 2490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=M31
-L=1
-W=16
+L=2
+W=8
 nf=1
-ad=4.64 as=4.64
-pd=32.58 ps=32.58
-nrd=0.0181 nrs=0.0181
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
@@ -541,35 +543,137 @@ C {devices/lab_pin.sym} 2820 0 0 1 {name=l213 sig_type=std_logic lab=vss}
 T {matches m30} 2890 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M32
 L=1
-W=10
+W=4
 nf=1
-ad=2.9 as=2.9
-pd=20.58 ps=20.58
-nrd=0.029 nrs=0.029
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 220 0 1 {name=l220 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 2420 220 0 1 {name=l220 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l221 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2420 280 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 250 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {about 10 ua from the tail mirror, so the latch input slews 80 mv/ns} 2490 240 0 0 0.2 0.2 {}
+T {about 4 ua from the tail mirror; the latch input still settles with the chain at 16 mhz} 2490 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=M33
 L=1
-W=10
+W=4
 nf=1
-ad=2.9 as=2.9
-pd=20.58 ps=20.58
-nrd=0.029 nrs=0.029
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 220 0 1 {name=l230 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 2820 220 0 1 {name=l230 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2780 250 0 0 {name=l231 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2820 280 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 250 0 1 {name=l233 sig_type=std_logic lab=vss}
 T {matches m32} 2890 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=M34
+L=0.15
+W=1
+nf=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 470 0 1 {name=l234 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 2480 500 0 0 {name=l235 sig_type=std_logic lab=cmp_en}
+C {devices/lab_pin.sym} 2520 530 0 1 {name=l236 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2520 500 0 1 {name=l237 sig_type=std_logic lab=vss}
+T {enable at the sink drain, so the sink gate stays on vbn} 2590 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 500 0 0 {name=M35
+L=0.15
+W=1
+nf=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 470 0 1 {name=l238 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 2880 500 0 0 {name=l239 sig_type=std_logic lab=cmp_en}
+C {devices/lab_pin.sym} 2920 530 0 1 {name=l240 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2920 500 0 1 {name=l241 sig_type=std_logic lab=vss}
+T {matches m34} 2990 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 750 0 0 {name=M36
+L=0.15
+W=1
+nf=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 720 0 1 {name=l242 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2480 750 0 0 {name=l243 sig_type=std_logic lab=cmp_fast}
+C {devices/lab_pin.sym} 2520 780 0 1 {name=l244 sig_type=std_logic lab=spf}
+C {devices/lab_pin.sym} 2520 750 0 1 {name=l245 sig_type=std_logic lab=vss}
+T {adds the fast sink, in series with m34} 2590 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 750 0 0 {name=M37
+L=0.15
+W=1
+nf=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 720 0 1 {name=l246 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2880 750 0 0 {name=l247 sig_type=std_logic lab=cmp_fast}
+C {devices/lab_pin.sym} 2920 780 0 1 {name=l248 sig_type=std_logic lab=snf}
+C {devices/lab_pin.sym} 2920 750 0 1 {name=l249 sig_type=std_logic lab=vss}
+T {matches m36} 2990 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1000 0 0 {name=M38
+L=1
+W=4
+nf=1
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 970 0 1 {name=l250 sig_type=std_logic lab=spf}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=l251 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2520 1030 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 1000 0 1 {name=l253 sig_type=std_logic lab=vss}
+T {fast sink equal to m32, for the slew at 32 mhz} 2590 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1000 0 0 {name=M39
+L=1
+W=4
+nf=1
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 970 0 1 {name=l254 sig_type=std_logic lab=snf}
+C {devices/lab_pin.sym} 2880 1000 0 0 {name=l255 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2920 1030 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 1000 0 1 {name=l257 sig_type=std_logic lab=vss}
+T {matches m38} 2990 990 0 0 0.2 0.2 {}
