@@ -16,6 +16,6 @@ rrst rst_src rst_n 50
 rin vin_src vin 50
 
 xadc vin vref vcm clk rst_n start test_dac
-+ test_code9 test_code8 test_code7 test_code6 test_code5 test_code4 test_code3 test_code2 test_code1 test_code0
++ test_code9 test_code8 test_code7 test_code6 test_code5 test_code4 test_code3 test_code2 test_code1 test_code0 pd fast
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc ready trim4 trim3 trim2 trim1 trim0
 + vdda vccd 0 albedo_adc

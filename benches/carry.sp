@@ -11,7 +11,8 @@ albedo-split carry steps in test mode after calibration
 .include ../build/xschem/albedo_cdac.spice
 .include ../build/xschem/albedo_drv.spice
 .include ../build/xschem/albedo_bias.spice
-.include ../build/xschem/albedo_preamp.spice
+.include ../build/xschem/albedo_preamp1.spice
+.include ../build/xschem/albedo_preamp2.spice
 .include ../build/xschem/albedo_latch.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/albedo_cmp.spice
@@ -20,6 +21,10 @@ albedo-split carry steps in test mode after calibration
 .include albedo_frame.spice
 
 vstart start 0 0
+vpd pd_src 0 0
+rpd pd_src pd 50
+vfast fast_src 0 0
+rfast fast_src fast 50
 vtest test_dac 0 {vccd}
 vin vin_src 0 0
 .include carry_codes.spice

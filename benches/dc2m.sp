@@ -1,11 +1,12 @@
 albedo-split dc set at 2 MS/s
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param tclk=31.25n
+.param tclk=31.25n fast_mode=1
 .include ../build/xschem/albedo_sampler.spice
 .include ../build/xschem/albedo_cdac.spice
 .include ../build/xschem/albedo_drv.spice
 .include ../build/xschem/albedo_bias.spice
-.include ../build/xschem/albedo_preamp.spice
+.include ../build/xschem/albedo_preamp1.spice
+.include ../build/xschem/albedo_preamp2.spice
 .include ../build/xschem/albedo_latch.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/albedo_cmp.spice

@@ -21,6 +21,12 @@ vcode2 test_code2 0 0
 vcode1 test_code1 0 0
 vcode0 test_code0 0 0
 
+* powered, with the comparator current that the deck's clock needs (fast_mode)
+vpd pd_src 0 0
+rpd pd_src pd 50
+vfast fast_src 0 {fast_mode*vccd}
+rfast fast_src fast 50
+
 .param tstep={2*tclk}
 .param tconv={16*tclk}
 vin vin_src 0 pwl(0 0.1

@@ -4,9 +4,9 @@ module logic_reset_tb;
 
   localparam real Period = 62.5;
 
-  logic clk = 1'b0, rst_n = 1'b1, start = 1'b1, test_dac = 1'b0, dcmp = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b1, test_dac = 1'b0, pd = 1'b0, fast = 1'b0, dcmp = 1'b0;
   logic [9:0] test_code = 10'd0;
-  logic trk, bst, rtop, rlsb, oos, clk_cmp, eoc, ready;
+  logic trk, bst, rtop, rlsb, oos, clk_cmp, bias_pd, cmp_en, cmp_fast, eoc, ready;
   logic [5:0] pg, ng, lb, tg;
   logic [9:0] dout;
   logic [4:0] trim;
@@ -58,6 +58,9 @@ module logic_reset_tb;
     check_port("ng", {4'd0, ng}, 6);
     check_port("lb", {4'd0, lb}, 6);
     check_port("tg", {4'd0, tg}, 6);
+    check_port("bias_pd", {9'd0, bias_pd}, 1);
+    check_port("cmp_en", {9'd0, cmp_en}, 1);
+    check_port("cmp_fast", {9'd0, cmp_fast}, 1);
     check_port("dout", dout, 10);
     check_port("eoc", {9'd0, eoc}, 1);
     check_port("ready", {9'd0, ready}, 1);
@@ -125,6 +128,53 @@ module logic_reset_tb;
     repeat (4) @(posedge clk);
     release_reset();
     repeat (56 + 2 * 16) @(posedge clk);
+
+    // power-down in a conversion, in idle and in test mode, with fast moved both ways
+    @(negedge clk);
+    #10 pd = 1'b1;
+    repeat (20) @(posedge clk);
+    @(negedge clk);
+    #10 begin
+      pd = 1'b0;
+      fast = 1'b1;
+    end
+    repeat (48) @(posedge clk);
+    @(negedge clk);
+    #10 start = 1'b0;
+    repeat (12) @(posedge clk);
+    #10 pd = 1'b1;
+    repeat (12) @(posedge clk);
+    #10 pd = 1'b0;
+    repeat (16) @(posedge clk);
+    #10 begin
+      start = 1'b1;
+      fast = 1'b0;
+    end
+    repeat (40) @(posedge clk);
+    @(negedge clk);
+    #10 test_dac = 1'b1;
+    repeat (16) @(posedge clk);
+    #10 pd = 1'b1;
+    repeat (12) @(posedge clk);
+    #10 pd = 1'b0;
+    repeat (24) @(posedge clk);
+    @(negedge clk);
+    #10 test_dac = 1'b0;
+    repeat (40) @(posedge clk);
+
+    // a reset asserted and released with pd high, then pd in the calibration
+    #10 pd = 1'b1;
+    repeat (8) @(posedge clk);
+    assert_reset();
+    repeat (4) @(posedge clk);
+    release_reset();
+    repeat (24) @(posedge clk);
+    #10 pd = 1'b0;
+    repeat (20) @(posedge clk);
+    #10 pd = 1'b1;
+    repeat (10) @(posedge clk);
+    #10 pd = 1'b0;
+    repeat (8 + 31 + 2 * 16) @(posedge clk);
 
     checking = 1'b0;
     $display("%0d port samples", samples);

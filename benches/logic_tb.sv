@@ -3,10 +3,11 @@ module logic_tb;
   localparam real Period = 62.5;
   localparam int Plates = 12;
   localparam int SlotClocks = 6;
-  // release and wait, five slots, and the last weighing's return
-  localparam int CalibrationClocks = 25 + 5 * SlotClocks + 1;
+  // clocks to the first trim slot after a reset release, five slots, and the last weighing's return
+  localparam int ReleaseClocks = 25;
+  localparam int CalibrationClocks = ReleaseClocks + 5 * SlotClocks + 1;
 
-  logic clk = 1'b0, rst_n = 1'b0, start = 1'b1, test_dac = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b1, test_dac = 1'b0, pd = 1'b0, fast = 1'b0;
   logic [9:0] test_code = '0;
   logic [9:0] dout;
   logic eoc, ready;
@@ -155,12 +156,20 @@ module logic_tb;
   endfunction
 
   // controls at the controller's outputs
-  localparam logic [29:0] ResetControls = {
-      1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 6'b111101, 6'b111101, 6'b111111, 6'b100000
+  localparam logic [32:0] ResetControls = {
+      1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 6'b111101, 6'b111101, 6'b111111, 6'b100000, 1'b1, 1'b0, 1'b0
   };
 
-  function automatic logic [29:0] control_bits();
-    return {dut.trk, dut.bst, dut.rtop, dut.rlsb, dut.oos, dut.clk_cmp, dut.pg, dut.ng, dut.lb, dut.tg};
+  function automatic logic [32:0] control_bits();
+    return {dut.trk, dut.bst, dut.rtop, dut.rlsb, dut.oos, dut.clk_cmp, dut.pg, dut.ng, dut.lb, dut.tg, dut.bias_pd,
+            dut.cmp_en, dut.cmp_fast};
+  endfunction
+
+  // tracking added by the controller after an enable change, and its wait after a power-down
+  int enable_clocks, enable_clocks_fast, wake_clocks;
+
+  function automatic int stretch(input logic fast_mode);
+    return fast_mode ? enable_clocks_fast : enable_clocks;
   endfunction
 
   // code on the plates, or -1 if a plate is undriven, fought, or the dummy or termination is high
@@ -247,7 +256,7 @@ module logic_tb;
       latch_rose = $realtime;
       if (control_moved == $realtime) fail("a control moved as the latch clock rose");
     end
-  always @(dut.trk, dut.rtop, dut.rlsb, dut.oos, dut.pg, dut.ng, dut.lb, dut.tg)
+  always @(dut.trk, dut.rtop, dut.rlsb, dut.oos, dut.pg, dut.ng, dut.lb, dut.tg, dut.bias_pd, dut.cmp_en, dut.cmp_fast)
     if (!resetting) begin
       control_moved = $realtime;
       if (dut.clk_cmp || latch_rose == $realtime)
@@ -294,6 +303,46 @@ module logic_tb;
         fail($sformatf("drivers engaged %0.2f ns after the gates opened", $realtime - gates_opened));
       gates_opened = -1.0;
     end
+
+  // The comparator decides only while powered and enabled. An enable or
+  // current change happens only while top is reset and storing, and the next
+  // end of storage follows it by the stretch and the normal tracking at least.
+  realtime enables_moved = -1.0e9;
+  always @(posedge dut.clk_cmp)
+    if (!resetting && (dut.bias_pd || !dut.cmp_en))
+      fail($sformatf("latch fired with bias_pd %b cmp_en %b", dut.bias_pd, dut.cmp_en));
+  always @(posedge dut.cmp_en or dut.cmp_fast)
+    if (rst_n && !resetting) begin
+      enables_moved = $realtime;
+      if (!dut.oos || !dut.rtop)
+        fail($sformatf("cmp_en %b cmp_fast %b changed with oos %b rtop %b", dut.cmp_en, dut.cmp_fast, dut.oos,
+                       dut.rtop));
+    end
+  always @(negedge dut.oos) begin
+    realtime ended;
+    ended = $realtime;
+    #0.01;
+    if (!resetting && !dut.rtop && ended - enables_moved < (4 + enable_clocks) * Period - 0.01)
+      fail($sformatf("storage ended %0.2f ns after an enable change, less than %0d clocks", ended - enables_moved,
+                     4 + enable_clocks));
+  end
+
+  // powered down: plates, resets and comparator as the power-down leaves
+  // them; the reset controls, bias off, last until the first edge after the
+  // reset synchroniser lets go
+  realtime reset_rose = -1.0e9;
+  always @(posedge rst_n) reset_rose = $realtime;
+
+  always @(posedge clk or negedge clk) begin
+    #5;
+    if (!resetting && rst_n && dut.bias_pd && !(control_bits() == ResetControls && $realtime - reset_rose < 3.5 * Period)
+        && control_bits() != {
+            1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 6'b111111, 6'b111111, 6'b111111, 6'b111111, 1'b1, 1'b0, dut.cmp_fast})
+      fail($sformatf("powered down with controls %b", control_bits()));
+  end
+
+  // ready stays high once calibrated, whatever the power mode
+  always @(negedge ready) if (!resetting) fail("ready fell without a reset");
 
   realtime ready_rose = -1.0;
   always @(posedge ready) ready_rose = $realtime;
@@ -363,20 +412,22 @@ module logic_tb;
   // Calibration after a release: tg in the low half of every clock (after a
   // rejected trial bit is let go), one latch firing at the end of each slot,
   // ready on the 56th rising edge and within 3.5 us, and the trim code found.
-  task automatic check_calibration(input realtime released, input string label);
+  // After a wake the slots begin lead clocks after cmp_en rose, not 25.
+  task automatic check_calibration(input realtime released, input string label, input int lead = ReleaseClocks);
     logic [5:0] tg_low[CalibrationClocks+1];
     realtime edge_at[CalibrationClocks+1];
     logic [5:0] expected;
-    int found, slot, clocks, fired;
+    int found, slot, clocks, fired, last;
 
     latch_fired.delete();
     clocks = 0;
-    while (!ready && clocks < CalibrationClocks + 8) begin
+    last = lead + 5 * SlotClocks + 1;
+    while (!ready && clocks < last + 8) begin
       @(posedge clk);
       clocks += 1;
-      if (clocks <= CalibrationClocks) edge_at[clocks] = $realtime;
+      if (clocks <= last) edge_at[clocks] = $realtime;
       #(Period / 2.0 + 15.0);
-      if (clocks <= CalibrationClocks) tg_low[clocks] = dut.tg;
+      if (clocks <= last) tg_low[clocks] = dut.tg;
       if (!ready && trim != 0) fail($sformatf("%s: trim %0d before ready", label, trim));
       if (!ready && eoc) fail($sformatf("%s: eoc during calibration", label));
     end
@@ -385,22 +436,21 @@ module logic_tb;
       return;
     end
 
-    if (ready_rose - released > 3500.0)
+    if (lead == ReleaseClocks && ready_rose - released > 3500.0)
       fail($sformatf("%s: ready %0.2f ns after rst_n rose, more than 3.5 us", label, ready_rose - released));
-    if (clocks != CalibrationClocks)
-      fail($sformatf("%s: ready on rising edge %0d after the release, not %0d", label, clocks,
-                     CalibrationClocks));
+    if (clocks != last)
+      fail($sformatf("%s: ready on rising edge %0d after the release, not %0d", label, clocks, last));
     found = int'(trim);
-    $display("%s: ready %0.2f ns after rst_n rose, trim %0d", label, ready_rose - released, found);
+    $display("%s: ready %0.2f ns after the release, trim %0d", label, ready_rose - released, found);
     if (found != expected_trim) fail($sformatf("%s: trim %0d found, %0d expected", label, found, expected_trim));
-    if (clocks != CalibrationClocks) return;
+    if (clocks != last) return;
 
     // order of the trial bits: each set for its 6-clock slot, MSB first, the decided bits above it,
     // and held into the first clock after its decision while the lsb array comes back
-    for (int n = 1; n <= CalibrationClocks; n++) begin
-      if (n <= 25) expected = 6'b100000;
-      else if (n < CalibrationClocks) begin
-        slot = 4 - (n - 26) / SlotClocks;
+    for (int n = 1; n <= last; n++) begin
+      if (n <= lead) expected = 6'b100000;
+      else if (n < last) begin
+        slot = 4 - (n - lead - 1) / SlotClocks;
         expected = {5'((found >> (slot + 1)) << (slot + 1)) | 5'(1 << slot), 1'b0};
       end else expected = {5'(found), 1'b1};
       if (tg_low[n] !== expected)
@@ -410,7 +460,7 @@ module logic_tb;
     fired = 0;
     foreach (latch_fired[i])
       if (latch_fired[i] > released && latch_fired[i] < ready_rose) begin
-        if (fired < 5 && magnitude(latch_fired[i] - edge_at[24+SlotClocks*(fired+1)] - Period / 2.0) > 0.01)
+        if (fired < 5 && magnitude(latch_fired[i] - edge_at[lead-1+SlotClocks*(fired+1)] - Period / 2.0) > 0.01)
           fail($sformatf("%s: latch fired at %0.2f ns, not at the end of trim slot %0d", label, latch_fired[i],
                          4 - fired));
         fired += 1;
@@ -484,11 +534,254 @@ module logic_tb;
     disrupted_at = $realtime;
   endtask
 
+  // the MSB array at 512 (b9 driven high, the rest and the dummy low)
+  function automatic bit msb_at_mid_scale();
+    return dut.pg[5:0] == 6'b011111 && dut.ng[5:0] == 6'b011111;
+  endfunction
+
+  realtime gates_fell = -1.0;
+  always @(negedge dut.trk) if (!resetting) gates_fell = $realtime;
+
+  int eoc_seen = 0;
+  always @(posedge eoc) eoc_seen += 1;
+
+  // Power-down entry, read once a half clock from the call (just after pd
+  // rose) until bias_pd rises: the TGs and boost open first, the DAC is at 512
+  // with both resets closed at least 10 ns later (not from a calibration slot),
+  // then every plate goes to ground, the trim switches move only a half clock
+  // or more after lsbtop's reset closed with the lsb array at ground, and the
+  // enables drop last. A conversion cut in its bit cycles parks first, with no
+  // eoc. The step of each kind is checked where it first appears.
+  typedef enum {
+    FromTracking,
+    FromBitCycle,
+    FromPark,
+    FromSlot,
+    FromTestHold,
+    FromWake
+  } entry_t;
+
+  task automatic check_power_down(input string label, input entry_t kind, input int eocs);
+    localparam int Steps = 48;
+    logic [32:0] state[Steps+1];
+    realtime at[Steps+1];
+    int off, ground, mid, parked, eocs_before, steps, i;
+
+    eocs_before = eoc_seen;
+    state[0] = control_bits();
+    at[0] = $realtime;
+    off = -1;
+    ground = -1;
+    mid = -1;
+    parked = -1;
+    steps = 0;
+    while (steps < Steps && off < 0) begin
+      steps += 1;
+      i = steps;
+      @(posedge clk or negedge clk);
+      at[i] = $realtime;
+      #5;
+      state[i] = control_bits();
+      if (dut.bias_pd) off = i;
+      if (ground < 0 && dut.pg == 6'b111111 && dut.ng == 6'b111111 && dut.lb == 6'b111111 && dut.rtop && dut.rlsb
+          && !dut.trk)
+        ground = i;
+      if (mid < 0 && msb_at_mid_scale() && dut.rtop && dut.rlsb && !dut.trk && !dut.bst) begin
+        mid = i;
+        if ($realtime - 5.0 - gates_fell < 10.0)
+          fail($sformatf("%s: DAC at 512 %0.2f ns after the TGs opened", label, $realtime - 5.0 - gates_fell));
+      end
+      if (parked >= 0 && (dut.trk || dut.bst)) fail($sformatf("%s: trk %b bst %b on the way down", label, dut.trk, dut.bst));
+      if (parked < 0 && dut.rtop && !dut.trk) begin
+        parked = i;
+        if ((kind == FromBitCycle || kind == FromTestHold) && !(msb_at_mid_scale() && dut.oos))
+          fail($sformatf("%s: top switch closed with pg %b ng %b oos %b, not parked at 512", label, dut.pg, dut.ng,
+                         dut.oos));
+        if (kind == FromTestHold && dut.rlsb) fail($sformatf("%s: lsbtop reset as the DAC parked", label));
+      end
+    end
+    if (off < 0) begin
+      fail($sformatf("%s: bias_pd not high %0d half clocks after pd rose", label, Steps));
+      off = Steps + 1;
+    end
+    if (off <= Steps) analyse_power_down(label, kind, state, at, off, ground, mid);
+    if (eoc_seen - eocs_before != eocs)
+      fail($sformatf("%s: %0d eoc on the way down, expected %0d", label, eoc_seen - eocs_before, eocs));
+  endtask
+
+  task automatic analyse_power_down(input string label, input entry_t kind, input logic [32:0] state[49],
+                                    input realtime at[49], input int off, input int ground, input int mid);
+    logic [5:0] tg_before;
+    bit lsbtop_reset;
+
+    // the plates reach ground before the enables drop, and stay there
+    if (ground < 0 || ground >= off)
+      fail($sformatf("%s: plates at ground in step %0d, enables off in %0d", label, ground, off));
+    else
+      for (int i = ground; i <= off; i++)
+        if (state[i][26:9] != {6'b111111, 6'b111111, 6'b111111}) fail($sformatf("%s: a plate left ground", label));
+
+    // the DAC at 512 with both resets closed, between the TGs and ground
+    if (kind != FromSlot && kind != FromWake && (mid < 0 || mid >= ground))
+      fail($sformatf("%s: DAC at 512 with the resets closed in step %0d, plates at ground in %0d", label, mid,
+                     ground));
+
+    // trim switches only after lsbtop's reset, and before the enables
+    lsbtop_reset = 1'b0;
+    tg_before = state[0][8:3];
+    for (int i = 1; i <= off; i++) begin
+      if (state[i][8:3] != tg_before) begin
+        if (!lsbtop_reset)
+          fail($sformatf("%s: trim switches %b to %b before lsbtop was reset", label, tg_before, state[i][8:3]));
+        if (i == off) fail($sformatf("%s: trim switches moved with the enables", label));
+      end
+      tg_before = state[i][8:3];
+      lsbtop_reset = state[i][29] && state[i][14:9] == 6'b111111;
+    end
+
+    // the enables last, everything else as the monitor wants it
+    if (state[off][32:3] != state[off-1][32:3])
+      fail($sformatf("%s: controls moved with the enables", label));
+    $display("%s: powered down %0.2f ns after pd rose", label, at[off] - at[0]);
+  endtask
+
+  // Wake: bias_pd falls and cmp_en rises on one edge within three clocks of
+  // pd's fall, and the first conversion's eoc comes within 2 us of it.
+  task automatic wake(input real level, input string label, input bit converts = 1'b1);
+    realtime fell;
+    @(negedge clk);
+    #10;
+    vin = level;
+    pd = 1'b0;
+    fell = $realtime;
+    disrupted_at = $realtime;
+    wait (!dut.bias_pd);
+    if ($realtime - fell > 3.0 * Period) fail($sformatf("%s: bias_pd fell %0.2f ns after pd", label, $realtime - fell));
+    #1;
+    if (!dut.cmp_en) fail($sformatf("%s: bias_pd fell without cmp_en", label));
+    if (converts) begin
+      wait_eoc(40, label);
+      if ($realtime - fell > 2000.0) fail($sformatf("%s: first eoc %0.2f ns after pd fell", label, $realtime - fell));
+      $display("%s: first eoc %0.2f ns after pd fell", label, $realtime - fell);
+      #1;
+      check_code(level, label);
+    end
+  endtask
+
+  task automatic check_idle(input string label);
+    if (!dut.trk || !dut.rtop || dut.bst || dut.cmp_en || dut.bias_pd)
+      fail($sformatf("%s: trk %b rtop %b bst %b cmp_en %b bias_pd %b, not tracking unboosted with the comparator off",
+                     label, dut.trk, dut.rtop, dut.bst, dut.cmp_en, dut.bias_pd));
+  endtask
+
+  // start raised between edges after an idle: the comparator comes on at the
+  // next edge, and the first eoc follows the stretch and one conversion
+  task automatic start_after_idle(input real level, input string label);
+    @(negedge clk);
+    #10;
+    vin = level;
+    start = 1'b1;
+    raised = $realtime;
+    wait_eoc(16 + stretch(fast) + 2, label);
+    if ($realtime - raised > (15.5 + stretch(fast) + 1) * Period)
+      fail($sformatf("%s: first eoc after %0.2f ns, more than %0d.5 clocks", label, $realtime - raised,
+                     16 + stretch(fast)));
+    #1;
+    check_code(level, label);
+  endtask
+
+  // After a wake in test mode the DAC tracks and sits at 512 with top reset
+  // before top is let go, then follows test_code.
+  task automatic check_test_reentry(input logic [9:0] code);
+    bit tracked;
+    int steps;
+    tracked = 1'b0;
+    steps = 0;
+    while (steps < 80 && (dut.rtop || !tracked)) begin
+      @(posedge clk or negedge clk);
+      #5;
+      steps += 1;
+      if (dut.trk) tracked = 1'b1;
+    end
+    if (dut.rtop || !tracked) fail($sformatf("test re-entry: top let go %b, tracked %b", !dut.rtop, tracked));
+    else begin
+      if (plate_code() != 512) fail($sformatf("test re-entry: plates at %0d when top was let go", plate_code()));
+      @(posedge clk);
+      #15;
+      if (plate_code() != int'(code))
+        fail($sformatf("test re-entry: plates at %0d, test_code %0d", plate_code(), code));
+    end
+  endtask
+
+  // fast changed just after an eoc: cmp_fast follows only where tracking
+  // starts, and that conversion is longer by the stretch
+  task automatic change_fast(input logic level, input string label);
+    realtime last;
+    int clocks;
+    @(posedge eoc);
+    last = $realtime;
+    #10;
+    fast = level;
+    disrupted_at = $realtime;
+    clocks = 0;
+    while (dut.cmp_fast !== level && clocks < 40) begin
+      @(posedge clk);
+      #0.01;
+      clocks += 1;
+    end
+    if (dut.cmp_fast !== level) fail($sformatf("%s: cmp_fast %b 40 clocks after fast moved", label, dut.cmp_fast));
+    else begin
+      disrupted_at = $realtime;
+      if (!dut.trk || trk_rose != fast_moved)
+        fail($sformatf("%s: cmp_fast moved at %0.2f ns, not as tracking started", label, fast_moved));
+      @(posedge eoc);
+      if (magnitude($realtime - last - (32 + stretch(level)) * Period) > 0.01)
+        fail($sformatf("%s: eoc %0.2f ns after the one before the change, not %0d clocks", label, $realtime - last,
+                       32 + stretch(level)));
+    end
+  endtask
+
+  realtime trk_rose = -1.0, fast_moved = -1.0;
+  always @(posedge dut.trk) trk_rose = $realtime;
+  always @(posedge dut.cmp_fast or negedge dut.cmp_fast) fast_moved = $realtime;
+
+  task automatic raise_pd();
+    pd = 1'b1;
+    disrupted_at = $realtime;
+  endtask
+
+  // pd seen by the controller in count c of a conversion (count 0 begins on
+  // the first rising edge after eoc), so the power-down begins on the edge
+  // that ends it
+  task automatic pd_in_count(input int c, input real level);
+    entry_t kind;
+    int eocs;
+    string label;
+    vin = level;
+    @(posedge eoc);
+    if (c == 1) #10;
+    else begin
+      repeat (c - 1) @(posedge clk);
+      #(Period / 2.0 + 10.0);
+    end
+    raise_pd();
+    label = $sformatf("pd in count %0d", c);
+    kind = c <= 3 ? FromTracking : c <= 13 ? FromBitCycle : FromPark;
+    eocs = c >= 14 ? 1 : 0;
+    check_power_down(label, kind, eocs);
+    repeat (6 + c) @(posedge clk);
+    wake(level, {label, ", wake"});
+    measure(level, {label, ", after the wake"});
+  endtask
+
   realtime released, raised;
   real levels[$];
 
   initial begin
     string path;
+    enable_clocks = dut.ctrl.EnableClocks;
+    enable_clocks_fast = dut.ctrl.EnableClocksFast;
+    wake_clocks = dut.ctrl.WakeClocks;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_tb: no +params=FILE");
     load(path);
     vref = get("vref");
@@ -548,16 +841,8 @@ module logic_tb;
     disrupted_at = $realtime;
     repeat (40) @(posedge clk);
     #15;
-    if (!dut.trk || !dut.rtop) fail("start low: not tracking while held");
-    @(negedge clk);
-    #10;
-    start = 1'b1;
-    raised = $realtime;
-    wait_eoc(13, "start raised");
-    if ($realtime - raised > 12.5 * Period)
-      fail($sformatf("start raised: first eoc after %0.2f ns, more than 12.5 clocks", $realtime - raised));
-    #1;
-    check_code(0.8, "start raised");
+    check_idle("start low");
+    start_after_idle(0.8, "start raised");
     measure(0.8, "after start rose");
     measure(0.2, "after start rose");
 
@@ -568,6 +853,83 @@ module logic_tb;
     check_code(0.65, "after test mode");
     measure(1.3, "after test mode");
     measure(0.05, "after test mode");
+
+    // power-down in every clock of a conversion, each followed by a wake and two conversions
+    for (int c = 1; c <= 15; c++) pd_in_count(c, vref * real'(next_code()) / 1024.0 + 0.37 * lsb);
+
+    // power-down again in the wake
+    measure(0.85, "before pd in the wake");
+    raise_pd();
+    check_power_down("pd before the wake", FromTracking, 0);
+    repeat (10) @(posedge clk);
+    wake(0.85, "pd in the wake, first wake", 1'b0);
+    repeat (2) @(posedge clk);
+    #10;
+    raise_pd();
+    check_power_down("pd in the wake", FromWake, 0);
+    repeat (10) @(posedge clk);
+    wake(0.85, "pd in the wake, second wake");
+    measure(0.6, "after pd in the wake");
+
+    // power-down while idle, a wake back into idle, then a conversion
+    measure(0.4, "before idle");
+    start = 1'b0;
+    disrupted_at = $realtime;
+    repeat (20) @(posedge clk);
+    #15;
+    check_idle("idle before pd");
+    raise_pd();
+    check_power_down("pd in idle", FromTracking, 0);
+    repeat (10) @(posedge clk);
+    wake(0.4, "pd in idle, wake", 1'b0);
+    repeat (20) @(posedge clk);
+    #15;
+    check_idle("idle after the wake");
+    start_after_idle(0.4, "start after the wake");
+    measure(1.1, "after the wake in idle");
+
+    // power-down in the test hold, and re-entry through the test entry
+    test_dac = 1'b1;
+    test_code = 10'd1023;
+    disrupted_at = $realtime;
+    repeat (16) @(posedge clk);
+    #15;
+    if (dut.rtop || plate_code() != 1023) fail("pd in test mode: not holding test_code 1023");
+    @(negedge clk);
+    #10;
+    raise_pd();
+    check_power_down("pd in test mode", FromTestHold, 0);
+    repeat (10) @(posedge clk);
+    wake(0.7, "pd in test mode, wake", 1'b0);
+    check_test_reentry(10'd1023);
+    @(negedge clk);
+    #10;
+    vin = 0.7;
+    test_dac = 1'b0;
+    disrupted_at = $realtime;
+    wait_eoc(20, "after test mode with pd");
+    #1;
+    check_code(0.7, "after test mode with pd");
+
+    // fast high and low, taken where tracking starts, with conversions in both states
+    change_fast(1'b1, "fast raised");
+    for (int i = 0; i < 8; i++) measure(vref * real'(next_code()) / 1024.0 + 0.37 * lsb, "fast");
+    pd_in_count(9, 0.33);
+    change_fast(1'b0, "fast lowered");
+    measure(0.9, "after fast lowered");
+
+    // a pulse on fast between two tracking starts is not taken
+    @(posedge eoc);
+    vin = 0.25;
+    repeat (3) @(posedge clk);
+    fast = 1'b1;
+    repeat (6) @(posedge clk);
+    fast = 1'b0;
+    wait_eoc(20, "after a fast pulse");
+    #1;
+    check_code(0.25, "after a fast pulse");
+    if (dut.cmp_fast) fail("fast pulse: cmp_fast high");
+    measure(0.55, "after a fast pulse");
 
     // rst_n dropped in trim slot 2
     measure(0.6, "before the reset in calibration");
@@ -581,7 +943,40 @@ module logic_tb;
     measure(1.05, "after the reset in calibration");
     measure(0.35, "after the reset in calibration");
 
+    // Power-down in calibration, in the wait, at the weighing of slot 3 and in
+    // the storage of slot 1, with fast high. Each cut restarts from the first
+    // slot after the wake, and the last calibration runs whole.
+    fast = 1'b1;
+    reset_pulse(3, "reset before pd in calibration", released);
+    repeat (10) @(posedge clk);
+    #(Period / 2.0 + 10.0);
+    raise_pd();
+    check_power_down("pd in the calibration wait", FromSlot, 0);
+    repeat (8) @(posedge clk);
+    wake(0.5, "pd in the calibration wait, wake", 1'b0);
+    repeat (wake_clocks + SlotClocks + 3) @(posedge clk);
+    #(Period / 2.0 + 10.0);
+    if (ready || dut.rtop || !dut.oos || !dut.tg[4]) fail("pd at a weighing: not in slot 3 two clocks before it");
+    raise_pd();
+    check_power_down("pd at the weighing of slot 3", FromSlot, 0);
+    repeat (8) @(posedge clk);
+    wake(0.5, "pd at a weighing, wake", 1'b0);
+    repeat (wake_clocks + 3 * SlotClocks + 1) @(posedge clk);
+    #(Period / 2.0 + 10.0);
+    if (ready || dut.rtop || !dut.oos || !dut.tg[2]) fail("pd in storage: not storing in slot 1");
+    raise_pd();
+    check_power_down("pd in the storage of slot 1", FromSlot, 0);
+    repeat (8) @(posedge clk);
+    wake(0.5, "pd in storage, wake", 1'b0);
+    check_calibration($realtime, "calibration after pd", wake_clocks);
+    measure(0.5, "after the calibration cut by pd");
+    measure(1.45, "after the calibration cut by pd");
+    if (!dut.cmp_fast) fail("calibration with fast high: cmp_fast low");
+    change_fast(1'b0, "fast lowered after calibration");
+    measure(0.15, "after the calibration cut by pd");
+
     if (dut.afe.contentions != 0) fail($sformatf("%0d driver contentions in the model", dut.afe.contentions));
+    if (dut.afe.enable_errors != 0) fail($sformatf("%0d enable errors in the model", dut.afe.enable_errors));
     $display("%0d conversions checked, %0d eoc intervals, %0d decisions, %0d contentions", conversions_checked,
              intervals_checked, dut.afe.decisions, dut.afe.contentions);
     $display("failures = %0d", failures);
@@ -590,7 +985,7 @@ module logic_tb;
 
   // watchdog
   initial begin
-    #400us;
+    #800us;
     fail("watchdog: the bench did not finish");
     $display("failures = %0d", failures);
     $finish;

@@ -326,11 +326,13 @@ def characterise(env):
         "comparator offset at top after storage, top driven through 50 ohm (conversions)")
     add("offset_slot_v", need(offset, "offset_slot_top_uv", "offset") * 1e-6,
         "comparator offset at top in the calibration slot's edge order, top floating (weighings)")
-    noise = simulate(env, "noise", [ROOT / "spice/albedo_cmp.spice", bench / "noise_estimate.spice"])
+    noise = simulate(env, "noise", [kit_cells(env), ROOT / "spice/albedo_cmp.spice", bench / "noise_estimate.spice"])
     add("noise_v", need(noise, "vin_rms_uv", "noise") * 1e-6,
         "comparator input-referred noise, chain and stored terms (estimate from .noise)")
-    add("tau_preamp_s", 1 / (2 * math.pi * need(noise, "chain_bw_hz", "noise")),
-        "preamplifier chain bandwidth as one pole")
+    tau_preamp = 1 / (2 * math.pi * need(noise, "chain_bw_hz", "noise"))
+    add("tau_preamp_s", tau_preamp, "preamplifier chain bandwidth as one pole")
+    add("enable_settle_s", 6 * tau_preamp,
+        "six time constants of the chain, an estimate; these benches never change the enables after reset")
 
     path = env["dir"] / "model.params"
     with open(path, "w") as out:
@@ -353,6 +355,8 @@ def run_model(env, params, name, plusargs):
         need(figures, figure, name)
     if need(figures, "contentions", name) != 0:
         raise BenchError(f"model run {name}: driver contention in the model")
+    if need(figures, "enable_errors", name) != 0:
+        raise BenchError(f"model run {name}: the comparator decided or stored while disabled or settling")
     return codes, figures
 
 
@@ -409,7 +413,7 @@ def input_estimates(codes, residues, values):
 def agree(env):
     params, values = characterise(env)
     clock = env["dir"] / "clock.spice"
-    clock.write_text(f".param tclk={CLOCK_NS}n\n")
+    clock.write_text(f".param tclk={CLOCK_NS}n fast_mode=0\n")
     bench = ROOT / "benches"
     transistors = simulate(env, "dc", [kit_cells(env), ROOT / "spice/albedo_cmp.spice", ROOT / "spice/albedo_afe.spice",
                                        with_root(env, ROOT / "spice/albedo_adc.spice"), clock,

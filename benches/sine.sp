@@ -9,7 +9,8 @@ albedo-split 16 conversions of a 0.49 MHz sine at 1 MS/s
 .include ../build/xschem/albedo_cdac.spice
 .include ../build/xschem/albedo_drv.spice
 .include ../build/xschem/albedo_bias.spice
-.include ../build/xschem/albedo_preamp.spice
+.include ../build/xschem/albedo_preamp1.spice
+.include ../build/xschem/albedo_preamp2.spice
 .include ../build/xschem/albedo_latch.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/albedo_cmp.spice
@@ -18,6 +19,10 @@ albedo-split 16 conversions of a 0.49 MHz sine at 1 MS/s
 .include albedo_frame.spice
 
 vstart start 0 {vccd}
+vpd pd_src 0 0
+rpd pd_src pd 50
+vfast fast_src 0 0
+rfast fast_src fast 50
 vtest test_dac 0 0
 vcode9 test_code9 0 0
 vcode8 test_code8 0 0

@@ -17,7 +17,7 @@ set_load 0.02 [all_outputs]
 
 set bus_inputs [get_ports {start test_dac test_code[*]}]
 set bus_outputs [get_ports {dout[*] eoc ready}]
-set analog_outputs [get_ports {trk bst rtop rlsb oos clk_cmp pg[*] ng[*] lb[*] tg[*] trim[*]}]
+set analog_outputs [get_ports {trk bst rtop rlsb oos clk_cmp pg[*] ng[*] lb[*] tg[*] bias_pd cmp_en cmp_fast trim[*]}]
 
 # Bus inputs come from registers of the microcontroller on the same clock. Up to
 # 20 ns goes to its clock-to-output, address decode and wiring across the die,
@@ -45,3 +45,8 @@ set_output_delay -min 0 -clock clk $analog_outputs
 # release is retimed, so it is bounded by a delay instead of a clock.
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# pd and fast are asynchronous levels, each taken through two flops, so they
+# are bounded the same way.
+set_max_delay 10 -ignore_clock_latency -from [get_ports {pd fast}]
+set_false_path -hold -from [get_ports {pd fast}]

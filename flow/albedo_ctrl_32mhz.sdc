@@ -19,7 +19,7 @@ set_load 0.02 [all_outputs]
 
 set bus_inputs [get_ports {start test_dac test_code[*]}]
 set bus_outputs [get_ports {dout[*] eoc ready}]
-set analog_outputs [get_ports {trk bst rtop rlsb oos clk_cmp pg[*] ng[*] lb[*] tg[*] trim[*]}]
+set analog_outputs [get_ports {trk bst rtop rlsb oos clk_cmp pg[*] ng[*] lb[*] tg[*] bias_pd cmp_en cmp_fast trim[*]}]
 
 # microcontroller bus
 set_input_delay -max 10 -clock clk $bus_inputs
@@ -36,6 +36,6 @@ set_input_delay -min 1 -clock clk -clock_fall [get_ports dcmp]
 set_output_delay -max 2.5 -clock clk $analog_outputs
 set_output_delay -min 0 -clock clk $analog_outputs
 
-# asynchronous reset into the synchroniser
-set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# asynchronous reset into the synchroniser, and pd and fast into theirs
+set_max_delay 10 -ignore_clock_latency -from [get_ports {rst_n pd fast}]
+set_false_path -hold -from [get_ports {rst_n pd fast}]

@@ -4,6 +4,8 @@ module albedo_adc_model (
     input  logic       start,
     input  logic       test_dac,
     input  logic [9:0] test_code,
+    input  logic       pd,
+    input  logic       fast,
     input  real        vin,
     input  real        vin_slope,
     output logic [9:0] dout,
@@ -12,7 +14,7 @@ module albedo_adc_model (
     output logic [4:0] trim
 );
 
-  logic trk, bst, rtop, rlsb, oos, clk_cmp, dcmp;
+  logic trk, bst, rtop, rlsb, oos, clk_cmp, bias_pd, cmp_en, cmp_fast, dcmp;
   logic [5:0] pg, ng, lb, tg;
 
   albedo_ctrl ctrl (
@@ -21,6 +23,8 @@ module albedo_adc_model (
       .start,
       .test_dac,
       .test_code,
+      .pd,
+      .fast,
       .dcmp,
       .trk,
       .bst,
@@ -32,6 +36,9 @@ module albedo_adc_model (
       .ng,
       .lb,
       .tg,
+      .bias_pd,
+      .cmp_en,
+      .cmp_fast,
       .dout,
       .eoc,
       .ready,
@@ -49,6 +56,9 @@ module albedo_adc_model (
       .ng,
       .lb,
       .tg,
+      .bias_pd,
+      .cmp_en,
+      .cmp_fast,
       .vin,
       .vin_slope,
       .dcmp

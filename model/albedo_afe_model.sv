@@ -9,6 +9,9 @@ module albedo_afe_model (
     input  logic [5:0] ng,
     input  logic [5:0] lb,
     input  logic [5:0] tg,
+    input  logic       bias_pd,
+    input  logic       cmp_en,
+    input  logic       cmp_fast,
     input  real        vin,
     input  real        vin_slope,
     output logic       dcmp
@@ -18,7 +21,7 @@ module albedo_afe_model (
   localparam int Trims = 6;  // t4 t3 t2 t1 t0, then the half step
   localparam int Levels = 7;
   localparam int Codes = 32;
-  localparam int Scalars = 17;
+  localparam int Scalars = 18;
   localparam real Boltzmann = 1.380649e-23;
 
   // parameters, one a line in the file named by +params=
@@ -27,7 +30,7 @@ module albedo_afe_model (
   real c_top_total, c_lsbtop_total, c_bridge;
   real c_coupling_floating[Codes], c_coupling_grounded[Codes];
   real q_top_reset, q_lsbtop_reset, storage_after_reset_s;
-  real offset_v, offset_slot_v, noise_v, tau_dac_s, tau_preamp_s;
+  real offset_v, offset_slot_v, noise_v, tau_dac_s, tau_preamp_s, enable_settle_s;
   real sampler_level[Levels], ron_branch[Levels];
   real ron_top;
 
@@ -38,7 +41,10 @@ module albedo_afe_model (
   logic top_held, lsbtop_held, storing, gates_on, stored_in_slot, noiseless;
   logic last_clk_cmp;
   real step_at_ns[2], step_v[2];
-  int contentions, decisions;
+  int contentions, decisions, enable_errors;
+  real enables_moved_ns;
+  logic [1:0] enables_stored;
+  logic stored_settled;
   longint unsigned random_state;
 
   // Gaussian draws from a seeded xorshift generator, the same in every simulator
@@ -84,6 +90,7 @@ module albedo_afe_model (
         "noise_v": noise_v = value;
         "tau_dac_s": tau_dac_s = value;
         "tau_preamp_s": tau_preamp_s = value;
+        "enable_settle_s": enable_settle_s = value;
         "ron_top": ron_top = value;
         default: if (!indexed(name, value)) $fatal(1, "model parameters: unknown name %s", name);
       endcase
@@ -270,6 +277,8 @@ module albedo_afe_model (
     // the chain has passed by then. In a slot the resets open clocks earlier and
     // their charge is stored whole: the slot's own offset holds what is left.
     if (stores_now) begin
+      stored_settled = enables_settled();
+      enables_stored = {cmp_en, cmp_fast};
       stored_in_slot = !top_held && !opens_top;
       if (top_held || stored_in_slot) v_stored = v_top;
       else begin
@@ -281,6 +290,11 @@ module albedo_afe_model (
     if (lsbtop_held) q_lsbtop = charge_lsbtop();
 
     if (clk_cmp && !last_clk_cmp) begin
+      if (!enables_settled())
+        enable_error($sformatf("latch fired with bias_pd %b cmp_en %b, %0.2f ns after the enables changed", bias_pd,
+                               cmp_en, $realtime - enables_moved_ns));
+      else if (!stored_settled || enables_stored != {cmp_en, cmp_fast})
+        enable_error("latch fired on an offset stored before the enables settled or changed since");
       v_seen = v_top;
       for (int i = 0; i < 2; i++) v_seen -= step_v[i] * residue(($realtime - step_at_ns[i]) * 1e-9);
       dcmp = (v_seen - v_stored - (stored_in_slot ? offset_slot_v : offset_v) + noise_v * gaussian()) > 0.0;
@@ -288,6 +302,20 @@ module albedo_afe_model (
     end
     last_clk_cmp = clk_cmp;
   endtask
+
+  // The chain needs enable_settle_s after an enable or current change before
+  // the offset that it stores holds, and decides only while powered.
+  task automatic enable_error(input string what);
+    enable_errors += 1;
+    if (enable_errors <= 20) $display("model error at %0.2f ns: %s", $realtime, what);
+  endtask
+
+  function automatic logic enables_settled();
+    return !bias_pd && cmp_en && ($realtime - enables_moved_ns) * 1e-9 >= enable_settle_s;
+  endfunction
+
+  always @(posedge bias_pd or negedge bias_pd or posedge cmp_en or negedge cmp_en or posedge cmp_fast or negedge cmp_fast)
+    enables_moved_ns = $realtime;
 
   initial begin
     string path;
@@ -312,6 +340,10 @@ module albedo_afe_model (
     last_clk_cmp = 1'b0;
     contentions = 0;
     decisions = 0;
+    enable_errors = 0;
+    enables_moved_ns = -1e9;
+    enables_stored = 2'b10;
+    stored_settled = 1'b1;
     dcmp = 1'b0;
     foreach (step_v[i]) begin
       step_v[i] = 0.0;

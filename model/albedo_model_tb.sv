@@ -1,6 +1,6 @@
 module albedo_model_tb;
 
-  logic clk = 1'b0, rst_n = 1'b0, start = 1'b1, test_dac = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b1, test_dac = 1'b0, pd = 1'b0, fast = 1'b0;
   logic [9:0] test_code = '0;
   logic [9:0] dout;
   logic eoc, ready;
@@ -143,6 +143,7 @@ module albedo_model_tb;
         $display("trim_code = %0d", trim);
         $display("contentions = %0d", dut.afe.contentions);
         $display("decisions = %0d", dut.afe.decisions);
+        $display("enable_errors = %0d", dut.afe.enable_errors);
         $finish;
       end
     end

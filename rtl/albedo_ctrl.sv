@@ -4,6 +4,8 @@ module albedo_ctrl (
     input  logic       start,
     input  logic       test_dac,
     input  logic [9:0] test_code,
+    input  logic       pd,
+    input  logic       fast,
     input  logic       dcmp,
     output logic       trk,
     output logic       bst,
@@ -15,6 +17,9 @@ module albedo_ctrl (
     output logic [5:0] ng,
     output logic [5:0] lb,
     output logic [5:0] tg,
+    output logic       bias_pd,
+    output logic       cmp_en,
+    output logic       cmp_fast,
     output logic [9:0] dout,
     output logic       eoc,
     output logic       ready,
@@ -27,14 +32,28 @@ module albedo_ctrl (
 
   localparam int WaitClocks = 23;
 
-  typedef enum logic [2:0] {
+  // The bias is back within 1 % about 0.4 us after bias_pd falls at ss_cold.
+  localparam int WakeClocks = 8;
+
+  // Tracking is stretched after cmp_en rises or cmp_fast changes, so that the
+  // chain has settled before its offset is stored: 187.5 ns at the clock of
+  // each mode (16 MHz with fast low, 32 MHz with fast high).
+  localparam int EnableClocks = 3;
+  localparam int EnableClocksFast = 6;
+
+  typedef enum logic [3:0] {
     Wait,
     Slot,
     Return,
     Convert,
     TestEntry,
     TestHold,
-    Release
+    Release,
+    Idle,
+    Enable,
+    Down,
+    Off,
+    Wake
   } mode_t;
 
   typedef struct packed {
@@ -48,6 +67,9 @@ module albedo_ctrl (
     logic [5:0] ng;
     logic [5:0] lb;
     logic [5:0] tg;
+    logic       bias_pd;
+    logic       cmp_en;
+    logic       cmp_fast;
     logic       eoc;
   } phase_t;
 
@@ -61,6 +83,29 @@ module albedo_ctrl (
 
   assign rst_sync_n = sync[1];
 
+  // pd and fast synchronisers
+  logic [1:0] pd_sync, fast_sync;
+  logic       pd_seen, fast_seen;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      pd_sync   <= 2'b00;
+      fast_sync <= 2'b00;
+    end else begin
+      pd_sync   <= {pd_sync[0], pd};
+      fast_sync <= {fast_sync[0], fast};
+    end
+
+  assign pd_seen   = pd_sync[1];
+  assign fast_seen = fast_sync[1];
+
+  // The wait state's plates, resets and trial trim 10000, with the bias held
+  // off until the reset is released, so that pd needs no clock to be obeyed
+  // while rst_n is low.
+  localparam phase_t ResetControls = {
+      1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 6'b111101, 6'b111101, 6'b111111, 6'b100000, 1'b1, 1'b0, 1'b0, 1'b0
+  };
+
   // state
   mode_t      mode, mode_next;
   logic [4:0] count, count_next;
@@ -71,6 +116,14 @@ module albedo_ctrl (
   logic [9:0] dout_next;
   logic       ready_next;
   logic       fresh, fresh_next;
+  logic       fast_taken, fast_next;
+  logic       from_slot, from_slot_next;
+  phase_t     kept, kept_next, ctl;
+
+  // Power-down is taken through the end path of the step in progress, and
+  // begins at the step that this path needs (Down, below).
+  logic       down, down_from_slot, tracking;
+  logic [4:0] down_step;
 
   always_comb begin
     mode_next  = mode;
@@ -81,18 +134,28 @@ module albedo_ctrl (
     dout_next  = dout;
     ready_next = ready;
     fresh_next = 1'b0;
+    fast_next  = fast_taken;
+    from_slot_next = from_slot;
+    down = 1'b0;
+    down_from_slot = 1'b0;
+    down_step = '0;
+    tracking = 1'b0;
 
     case (mode)
-      Wait:
-        if (count == 5'(WaitClocks - 1)) begin
+      Wait: begin
+        if (count < 5'(WaitClocks - EnableClocks)) fast_next = fast_seen;
+        if (pd_seen) {down, down_from_slot, down_step} = {1'b1, 1'b1, 5'd1};
+        else if (count == 5'(WaitClocks - 1)) begin
           mode_next  = Slot;
           count_next = '0;
           slot_next  = 3'd4;
         end
+      end
 
       // one trim bit a slot, the trial bit set until the decision
       Slot:
-        if (count == 5'd5) begin
+        if (pd_seen) {down, down_from_slot, down_step} = {1'b1, 1'b1, count == 5'd5 ? 5'd0 : 5'd1};
+        else if (count == 5'd5) begin
           count_next = '0;
           if (!dcmp) trim_next[slot] = 1'b0;
           if (slot == 3'd0) mode_next = Return;
@@ -107,6 +170,7 @@ module albedo_ctrl (
         mode_next  = Release;
         count_next = '0;
         ready_next = 1'b1;
+        if (pd_seen) {down, down_from_slot, down_step} = {1'b1, 1'b1, 5'd1};
       end
 
       // tracking until count 4, then ten bit cycles
@@ -116,7 +180,8 @@ module albedo_ctrl (
             mode_next  = TestEntry;
             count_next = '0;
           end else if (!start) begin
-            count_next = count;
+            mode_next  = Idle;
+            count_next = '0;
           end
         end
 
@@ -132,31 +197,98 @@ module albedo_ctrl (
           fresh_next = 1'b1;
         end
 
-        if (count == 5'd15) count_next = '0;
+        if (count == 5'd15) tracking = 1'b1;
+
+        // A cut conversion parks as after its last decision, with no eoc,
+        // and is powered down from the park.
+        if (pd_seen && count <= 5'd3) {down, down_from_slot, down_step} = {1'b1, 1'b0, 5'd0};
+        if (pd_seen && count >= 5'd4 && count <= 5'd13) begin
+          mode_next  = Convert;
+          count_next = 5'd15;
+          sar_next   = count == 5'd4 ? 10'b10_0000_0000 : sar;
+        end
       end
 
       // track once with the code at mid-scale, then follow test_code
       TestEntry: begin
         sar_next = 10'b10_0000_0000;
-        if (count == 5'd3) mode_next = TestHold;
+        if (pd_seen) {down, down_from_slot, down_step} = {1'b1, 1'b0, 5'd0};
+        else if (count == 5'd3) mode_next = TestHold;
       end
 
       TestHold: begin
         count_next = count;
         sar_next   = test_code;
-        if (!test_dac) mode_next = Release;
+        if (!test_dac || pd_seen) begin
+          mode_next = Release;
+          sar_next  = sar;
+        end
       end
 
-      Release: begin
-        mode_next  = Convert;
+      Release: tracking = 1'b1;
+
+      // tracking unboosted with the comparator off
+      Idle: tracking = 1'b1;
+
+      Enable:
+        if (pd_seen) {down, down_from_slot, down_step} = {1'b1, 1'b0, 5'd0};
+        else if (count == 5'((fast_taken ? EnableClocksFast : EnableClocks) - 1)) begin
+          mode_next  = Convert;
+          count_next = '0;
+        end
+
+      // The trim code is kept, and a calibration that was cut starts again
+      // from its first slot.
+      Down:
+        if (count == 5'd3) begin
+          mode_next  = Off;
+          count_next = '0;
+          if (!ready) begin
+            trim_next = 5'b10000;
+            slot_next = 3'd4;
+          end
+        end
+
+      Off: begin
         count_next = '0;
+        if (!pd_seen) begin
+          mode_next = Wake;
+          fast_next = fast_seen;
+        end
       end
+
+      Wake:
+        if (pd_seen) {down, down_from_slot, down_step} = {1'b1, 1'b0, 5'd2};
+        else if (count == 5'(WakeClocks - 1)) begin
+          count_next = '0;
+          if (ready) begin
+            mode_next = Release;
+            sar_next  = 10'b10_0000_0000;
+          end else mode_next = Slot;
+        end
 
       default: begin
         mode_next  = Wait;
         count_next = '0;
       end
     endcase
+
+    // a new tracking phase: idle while start is low, stretched after an enable change
+    if (tracking) begin
+      count_next = '0;
+      if (pd_seen) {down, down_from_slot, down_step} = {1'b1, 1'b0, 5'd0};
+      else if (!start && !test_dac) mode_next = Idle;
+      else if (mode == Idle || fast_seen != fast_taken) begin
+        mode_next = Enable;
+        fast_next = fast_seen;
+      end else mode_next = Convert;
+    end
+
+    if (down) begin
+      mode_next      = Down;
+      count_next     = down_step;
+      from_slot_next = down_from_slot;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_sync_n)
@@ -170,6 +302,9 @@ module albedo_ctrl (
       dout     <= '0;
       ready    <= 1'b0;
       fresh    <= 1'b0;
+      fast_taken <= 1'b0;
+      from_slot  <= 1'b0;
+      kept     <= ResetControls;
     end else begin
       mode     <= mode_next;
       count    <= count_next;
@@ -180,14 +315,21 @@ module albedo_ctrl (
       dout     <= dout_next;
       ready    <= ready_next;
       fresh    <= fresh_next;
+      fast_taken <= fast_next;
+      from_slot  <= from_slot_next;
+      kept     <= kept_next;
     end
+
+  // the controls as they stand when power-down begins
+  assign kept_next = mode_next == Down && mode != Down ? ctl : kept;
 
   assign trim = ready ? trim_reg : 5'b00000;
 
   // analog controls for the half clock after each edge
   function automatic phase_t controls(mode_t m, logic [4:0] k, logic [9:0] code, logic [4:0] t,
                                       logic [4:0] trial, logic [4:0] held, logic first, logic done,
-                                      logic low);
+                                      logic low, logic use_fast, logic calibrated, phase_t on_entry,
+                                      logic slot_origin);
     phase_t     c;
     logic [4:0] h;
     logic [9:0] plates;
@@ -208,6 +350,9 @@ module albedo_ctrl (
     c.ng = 6'b111111;
     c.lb = 6'b111111;
     c.tg = {t, 1'b1};
+    c.bias_pd = 1'b0;
+    c.cmp_en = 1'b1;
+    c.cmp_fast = use_fast;
     c.eoc = done;
     drive = 1'b0;
     park = 1'b0;
@@ -276,6 +421,62 @@ module albedo_ctrl (
         park  = 1'b1;
       end
 
+      // tracking with the boost released, so the bootstrap capacitor is
+      // refreshed however long start stays low
+      Idle, Enable: begin
+        c.trk = 1'b1;
+        c.cmp_en = (m == Enable);
+      end
+
+      // Each step waits half a clock for the one before. The trim plates stay
+      // as weighed until lsbtop is reset, and the comparator goes off last.
+      Down: begin
+        c = on_entry;
+        c.trk = 1'b0;
+        c.bst = 1'b0;
+        c.clk_cmp = 1'b0;
+        c.cmp_fast = use_fast;
+        c.eoc = done;
+        if (slot_origin) begin
+          if (h <= 5'd1) c.lb = low ? 6'b111111 : 6'b011111;
+          else begin
+            c.rtop = 1'b1;
+            c.rlsb = 1'b1;
+            c.oos = 1'b1;
+            c.lb = 6'b111111;
+          end
+        end else begin
+          c.rtop = 1'b1;
+          c.rlsb = 1'b1;
+          c.oos = 1'b1;
+          c.lb = 6'b111111;
+          c.pg = h == 5'd0 ? 6'b111111 : 6'b011111;
+          c.ng = h == 5'd0 ? 6'b000000 : 6'b011111;
+        end
+        if (h >= 5'd4) begin
+          c.pg = 6'b111111;
+          c.ng = 6'b111111;
+          c.lb = 6'b111111;
+        end
+        if (h >= 5'd5) begin
+          c.oos = 1'b0;
+          c.tg = 6'b111111;
+        end
+        if (h >= 5'd6) begin
+          c.bias_pd = 1'b1;
+          c.cmp_en = 1'b0;
+        end
+      end
+
+      Off: begin
+        c.oos = 1'b0;
+        c.tg = 6'b111111;
+        c.bias_pd = 1'b1;
+        c.cmp_en = 1'b0;
+      end
+
+      Wake: c.tg = {t, calibrated};
+
       default: ;
     endcase
 
@@ -302,7 +503,7 @@ module albedo_ctrl (
       c.pg = {~plates[9:5], 1'b1};
       c.ng = {~plates[9:5], 1'b1};
       c.lb = {~plates[4:0], 1'b1};
-    end else if (m == Convert || m == TestEntry || m == Release) begin
+    end else if (m == Convert || m == TestEntry || m == Release || m == Idle || m == Enable) begin
       c.pg = 6'b111111;
       c.ng = 6'b000000;
     end
@@ -313,19 +514,16 @@ module albedo_ctrl (
   // Each control is the XOR of a rising-edge and a falling-edge flop, so it can
   // move on either edge and only one flop toggles at a time, which keeps it
   // free of glitches.
-  phase_t want_high, want_low, rise_q, fall_q, ctl;
+  phase_t want_high, want_low, rise_q, fall_q;
 
   // A rejected trial bit stays grounded until lsbtop is back at ground and
   // reset, because a trim plate let go with lsbtop high ends up about a volt
   // below ground once lsbtop returns to zero.
   assign want_high = controls(mode_next, count_next, sar_next, trim_next | trim_reg, trim_next | trim_reg,
-                              trim_reg, slot_next == 3'd4, fresh, 1'b0);
-  assign want_low  = controls(mode, count, sar, trim_reg, trim_reg, weighed, slot == 3'd4, fresh, 1'b1);
-
-  // same as the wait state: plates at ground except b5, resets on, trim trial 10000
-  localparam phase_t ResetControls = {
-      1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 6'b111101, 6'b111101, 6'b111111, 6'b100000, 1'b0
-  };
+                              trim_reg, slot_next == 3'd4, fresh, 1'b0, fast_next, ready_next, kept_next,
+                              from_slot_next);
+  assign want_low  = controls(mode, count, sar, trim_reg, trim_reg, weighed, slot == 3'd4, fresh, 1'b1,
+                              fast_taken, ready, kept, from_slot);
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) rise_q <= ResetControls;
@@ -346,6 +544,9 @@ module albedo_ctrl (
   assign ng      = ctl.ng;
   assign lb      = ctl.lb;
   assign tg      = ctl.tg;
+  assign bias_pd = ctl.bias_pd;
+  assign cmp_en  = ctl.cmp_en;
+  assign cmp_fast = ctl.cmp_fast;
   assign eoc     = ctl.eoc;
 
 endmodule

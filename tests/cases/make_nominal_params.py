@@ -29,6 +29,11 @@ gain = 32 * unit * lsbtop_converting / (top_total * lsbtop_converting - bridge**
 offset_lsb = 0.05
 noise_lsb = 0.02
 
+# Longer than the 4 clocks (250 ns) from the start of tracking to the end of
+# storage at 16 MHz, so that a conversion begun without the enable stretch
+# fails the model's check.
+enable_settle = 400e-9
+
 values = {
     "vref": vref,
     "vcm": vcm,
@@ -47,6 +52,7 @@ values = {
     "noise_v": noise_lsb * lsb * gain,
     "tau_dac_s": 0.5e-9,
     "tau_preamp_s": 3.4e-9,
+    "enable_settle_s": enable_settle,
 }
 for name in list(msb) + list(lsb_array):
     values[f"c_top_{name}"] = msb.get(name, 0) * unit
@@ -69,7 +75,7 @@ lines = [
     f"# unit {unit * 1e15:.0f} fF, trim step {trim_step / unit:.2f} units, lsbtop parasitic {lsbtop_parasitic * 1e15:.0f} fF,"
     f" top parasitic {top_parasitic * 1e15:.0f} fF, bridge {bridge / unit:.4f} units",
     f"# offset {offset_lsb} LSB and noise {noise_lsb} LSB rms at the input, no reset charge,"
-    " no coupling between trim plates",
+    f" no coupling between trim plates, enables settled {enable_settle * 1e9:.0f} ns after a change",
 ]
 lines += [f"{name} {value:.9g}" for name, value in values.items()]
 Path(__file__).with_name("nominal_model.params").write_text("\n".join(lines) + "\n")
