@@ -103,6 +103,48 @@ set stress_max_v = "$&stress_max_v"
 set top_max_v = "$&top_max_v"
 set top_min_v = "$&top_min_v"
 
+* boost at the end of tracking, input at full scale: after 100 us and after
+* 1 us of tracking with the boost released, boosted one and a half clocks
+* after the idle ends as the controller does, and after 100 us with the boost
+* held high instead
+* a 5 ns step over the idle gives the figures of a 1 ns step within 10 uV
+setplot const
+let hold = 2*period
+let forever = 1
+compose idles values 100u 1u 100u
+compose held values 0 0 1
+let overdrives = vector(3)
+alter vvin pwl = [ 0 $&vfull 1 $&vfull ]
+let index = 0
+while index < 3
+  let idle = idles[index]
+  let tend = hold + idle + 4*period
+  let tres = tend - period/2
+  let width = tend - hold - 1n
+  let tbst = hold + 1.5*period + (1 - held[index])*idle
+  let boost_width = tend - tbst - 1n
+  alter vtrk pulse = [ 0 $&supply $&hold 1n 1n $&width $&forever ]
+  alter vbst pulse = [ 0 $&supply $&tbst 1n 1n $&boost_width $&forever ]
+  alter vres pulse = [ $&supply 0 $&tres 1n 1n $&forever $&forever ]
+  let tstop = tend + period
+  tran 5n $&tstop
+  let before_end = tend - 2n
+  meas tran gate_end find v(xs.ng) at=$&before_end > /dev/null
+  meas tran input_end find v(vin) at=$&before_end > /dev/null
+  let overdrives[index] = gate_end - input_end
+  let index = index + 1
+end
+let after_idle = overdrives[0]
+let short_idle = overdrives[1]
+let held_idle = overdrives[2]
+let loss = 1e3*(short_idle - after_idle)
+let held_loss = 1e3*(short_idle - held_idle)
+set boost_after_idle_v = "$&after_idle"
+set boost_short_idle_v = "$&short_idle"
+set boost_held_idle_v = "$&held_idle"
+set boost_idle_loss_mv = "$&loss"
+set boost_held_loss_mv = "$&held_loss"
+
 * on-resistance at each input level, boosted tracking
 * the tracking phase moves to one clock from the start, to save time
 let start = period
@@ -178,5 +220,10 @@ echo "top_offset_mv = $top_offset_mv"
 echo "stress_max_v = $stress_max_v"
 echo "top_max_v = $top_max_v"
 echo "top_min_v = $top_min_v"
+echo "boost_after_idle_v = $boost_after_idle_v"
+echo "boost_short_idle_v = $boost_short_idle_v"
+echo "boost_idle_loss_mv = $boost_idle_loss_mv"
+echo "boost_held_idle_v = $boost_held_idle_v"
+echo "boost_held_loss_mv = $boost_held_loss_mv"
 .endc
 .end

@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 2380 1013 0 0 {name=l78 lab=trklm}
 C {devices/lab_pin.sym} 2420 1043 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2420 1013 0 1 {name=l80 lab=vss}
 T {late copy of trk, longer than bstl so cb is clamped first} 2360 1063 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1273 0 0 {name=MItrklp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1273 0 0 {name=MItrklp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1303 0 1 {name=l81 lab=trkl}
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 2380 1273 0 0 {name=l102 lab=trkn}
 C {devices/lab_pin.sym} 2420 1303 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 2420 1273 0 1 {name=l104 lab=vss}
 T {precharges ng to vccd - vt and discharges it through MGD} 2360 1323 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1533 0 0 {name=MItrkwp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1533 0 0 {name=MItrkwp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1563 0 1 {name=l105 lab=trkw}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} -20 1793 0 0 {name=l130 lab=bstlm}
 C {devices/lab_pin.sym} 20 1823 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 20 1793 0 1 {name=l132 lab=vss}
 T {late copy of bst} -40 1843 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1793 0 0 {name=MIbstlp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 1793 0 0 {name=MIbstlp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 1823 0 1 {name=l133 lab=bstl}
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} -20 2054 0 0 {name=l154 lab=bstb}
 C {devices/lab_pin.sym} 20 2084 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 20 2054 0 1 {name=l156 lab=vss}
 T {drives gcv through MVD and the gates of MZP, MZN} -40 2104 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2054 0 0 {name=MIbstwp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 2054 0 0 {name=MIbstwp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 2084 0 1 {name=l157 lab=bstw}
@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 2380 2054 0 0 {name=l172 lab=bsth}
 C {devices/lab_pin.sym} 2420 2084 0 1 {name=l173 lab=vss}
 C {devices/lab_pin.sym} 2420 2054 0 1 {name=l174 lab=vss}
 T {clamps cb while MG draws charge from ct} 2360 2104 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2313 0 0 {name=MG W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2313 0 0 {name=MG W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 2343 0 1 {name=l175 lab=ng}
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} -20 2313 0 0 {name=l176 lab=gg}
 C {devices/lab_pin.sym} 20 2283 0 1 {name=l177 lab=ct}
 C {devices/lab_pin.sym} 20 2313 0 1 {name=l178 lab=ct}
 T {ct to ng; ng follows ct within about 0.1 V as cb moves} -40 2363 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 2313 0 0 {name=MGP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 2313 0 0 {name=MGP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 2343 0 1 {name=l179 lab=gg}
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 460 2313 0 0 {name=l180 lab=ng}
 C {devices/lab_pin.sym} 500 2283 0 1 {name=l181 lab=ct}
 C {devices/lab_pin.sym} 500 2313 0 1 {name=l182 lab=ct}
 T {minimum, must lose to MGN and MGL at trk} 440 2363 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 2313 0 0 {name=MGH W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 2313 0 0 {name=MGH W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 2343 0 1 {name=l183 lab=gg}
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 940 2573 0 0 {name=l208 lab=vccd}
 C {devices/lab_pin.sym} 980 2603 0 1 {name=l209 lab=bstw}
 C {devices/lab_pin.sym} 980 2573 0 1 {name=l210 lab=vss}
 T {discharges gcv; gate at vccd limits vds to vin} 920 2623 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 2573 0 0 {name=MVP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 2573 0 0 {name=MVP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 2603 0 1 {name=l211 lab=gcv}
@@ -484,3 +484,11 @@ C {devices/capa.sym} 480 3172 0 0 {name=CWCT value=1.5e-14}
 C {devices/lab_pin.sym} 480 3142 0 1 {name=l229 lab=ct}
 C {devices/lab_pin.sym} 480 3202 0 1 {name=l230 lab=vss}
 T {wire load estimate, n-well of the ct pmos} 440 3222 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} -40 2408 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} -40 1628 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} -40 1368 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} 440 1888 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} 440 2149 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} 920 2408 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} 440 2408 0 0 0.2 0.2 {}
+T {hvt: off in hold and power-down with the full supply across it} 1400 2668 0 0 0.2 0.2 {}
