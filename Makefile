@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VLNGGEN := $(shell dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen
 
-CELLS := albedo_sampler albedo_cdac albedo_drv albedo_bias albedo_preamp albedo_latch
+CELLS := albedo_sampler albedo_cdac albedo_drv albedo_bias albedo_preamp1 albedo_preamp2 albedo_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/albedo_ctrl_cosim.so
 MODEL := build/model/albedo_model
@@ -14,7 +14,7 @@ LAYOUT := build/layout/albedo_cdac.gds
 LOGIC_SOURCES := rtl/albedo_ctrl.sv model/albedo_afe_model.sv model/albedo_adc_model.sv benches/logic_tb.sv
 LOGIC := build/logic/logic_tb build/logic/logic_reset.vvp
 
-.PHONY: all deps tools netlist cosim model logic layout flow lint unit test signoff bench crossings carry-mc clean
+.PHONY: all deps tools netlist cosim model logic layout flow lint unit test signoff bench crossings carry-mc dc2m-corners clean
 
 all: netlist cosim model logic layout
 
@@ -59,9 +59,11 @@ $(COSIM): $(RTL) | tools
 	  ../../rtl/albedo_ctrl.sv ../../rtl/albedo_ctrl_cosim.v > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "no cosim library"; exit 1; }
-	@# the netlist lists the ports in this order
-	@grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/albedo_ctrl_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ' \
-	  | grep -qx 'control_bits result_bits ' || { echo "cosim output ports out of order"; rm -f $@; exit 1; }
+	@# the netlist lists the ports in this order and with these widths
+	@grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*' build/cosim/albedo_ctrl_cosim_obj_dir/outputs.h | cut -d, -f2,3 | tr '\n' ' ' \
+	  | grep -qx 'control_bits,29 result_bits,19 ' || { echo "cosim output ports out of order"; rm -f $@; exit 1; }
+	@grep -o 'VL_DATA([0-9]*,[a-z_]*,[0-9]*' build/cosim/albedo_ctrl_cosim_obj_dir/inputs.h | cut -d, -f2,3 \
+	  | grep -qx 'in_bits,16' || { echo "cosim input port not as the netlist has it"; rm -f $@; exit 1; }
 
 model: $(MODEL)
 
@@ -136,6 +138,11 @@ crossings: deps all
 carry-mc: deps all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/albedo.toml carry --corner tt --samples 50 \
 	  -j $(JOBS) --out build/carry-mc
+
+# outside CI: the 2 MS/s dc set at ss_cold and ff_hot, whole converter, extracted DAC
+dc2m-corners: deps all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim benches/dc2m_corners.toml dc2m \
+	  -j 2 --out build/dc2m-corners
 
 clean:
 	rm -rf build
