@@ -551,3 +551,131 @@ model converted the offset back to volts the same way. One LSB at top is
 that times the DAC's attenuation (0.930 at tt), so both figures read 7 %
 low. Each bench now measures the attenuation on the extracted DAC with
 top's loads, and the model takes the offsets in microvolts at top.
+
+Switched load resistors loading the drain
+-----------------------------------------
+
+The first fast mode of the preamplifiers put a second load resistor in
+parallel through a PMOS switch. With the switch open the idle resistor's own
+capacitance still hung on the drain, and the chain's time constant at
+ss_cold rose from 3.7 to 4.3 ns in the 1 MS/s mode (cmp bench, schematic).
+Each load is now two resistors in series, and the switch shorts the upper
+one in fast mode, so the 1 MS/s mode carries no idle element on the drain.
+
+Smaller stage-1 storage capacitors raised the stored offset
+-----------------------------------------------------------
+
+Cutting stage 1's storage capacitors from 400 to 165 fF for speed raised
+the offset left after storage from σ 0.061 to 0.071 LSB (offset bench, tt,
+10 samples). They went back to 400 fF, whose bottom plates on the drains
+cost speed: the chain's time constant at ss_cold went from 3.2 to 4.2 ns,
+still inside the 4.5 ns budget.
+
+Offset after storage with the 1 MS/s current
+--------------------------------------------
+
+With half the comparator current the offset left after storage is 3σ
+0.193 LSB over 10 samples at tt (offset bench, schematic), against 0.104
+with the full-current chain and the 0.15 LSB of the stretch row. Four times
+the area of the followers and latch moved the samples by at most 0.03 LSB,
+and four times the width of stage 2's pair by at most 0.006 LSB, so the
+residue comes from stage 1 and its storage. It is open and listed in
+signoff/pending. The weighing takes it one for one, and the carry rows over
+mismatch carry it.
+
+A vector named e in an ngspice control block
+--------------------------------------------
+
+In ngspice's control language e is Euler's number, so a vector named e in
+the comparator bench silently became a constant. Vectors in the benches
+have whole-word names.
+
+Enable time read through a combinational block in Verilator
+-----------------------------------------------------------
+
+The model stamped the time of an enable change in ``always @(a, b, c) t =
+$realtime``. Verilator took the block as combinational logic reading none
+of its listed signals and never ran it again, so the model saw no enable
+change and passed a controller whose stretch was one clock. The stamp is
+taken on the enables' edges now, and the logic bench catches a shortened
+stretch.
+
+Power-down from a weighing drove the LSB array back up
+------------------------------------------------------
+
+The first power-down from a calibration slot started from the controls
+captured at the weighing, which held the LSB array at vref. At the lsbtop
+reset step it drove the array back to vref and then returned all 32 units
+at once. The logic bench's LSB-return check caught it, and the LSB array is
+held at ground from the reset step on.
+
+Storage dropped together with the enables
+-----------------------------------------
+
+The first power-down opened offset storage on the same edge as bias_pd and
+cmp_en, where the enables must move last and alone. Storage now opens half a
+clock earlier, with the trim switches.
+
+Bootstrap capacitor left floating in idle
+-----------------------------------------
+
+With start low the converter used to hold at its boosted tracking point, so
+the bootstrap capacitor floated for the whole idle. After 100 µs at ff_hot
+the boosted gate's overdrive had fallen by 0.87 V (sampler bench). Idle now
+tracks with the boost released. The capacitor is then not recharged either,
+but its charging device leaks it only to a floor, and the next boost loses
+56 mV at ff_hot after 100 µs or 2 ms of idle. The high-threshold PMOS
+devices below took that to a fraction of a millivolt.
+
+Power-down current at ff_hot in the sampler
+-------------------------------------------
+
+The first modes run read 1.07 µA in power-down at ff_hot against the 1 µA
+row, 0.80 µA of it in the sampler. About 0.35 µA went from vdda through the
+bootstrap's pass device MG, off with the full supply across it, into the
+trkw inverter, and most of the rest through the off PMOS devices of the
+sampler's control inverters, all at L = 0.15 µm. The eight PMOS devices that
+hold the full supply off in hold and power-down (MG, MGP, MGH, MVP and the
+PMOS of the trkw, trkl, bstl and bstw inverters) are now pfet_01v8_hvt. The
+sampler alone in its power-down state then draws 0.85 nA at ff_hot instead
+of 810 nA (a transient of the sampler cell at ff_hot), and the sampler
+bench's figures at tt and ss_cold stay as they were.
+
+Reset level quantised by a measure
+----------------------------------
+
+ngspice's meas keeps seven significant figures, so reading top at 0.75 V
+quantised the residue to 0.1 µV and printed exactly zero for two matching
+conversions. The modes bench measures top minus vcm as one vector.
+
+pd not obeyed while rst_n is low
+--------------------------------
+
+The controls left by a reset had the bias on, and pd reaches the analog
+blocks only through the synchroniser and the power-down steps, so a part
+held in reset with pd high while vdda ramped drew the comparator's bias.
+The reset controls now hold the bias off, and the wait state turns it on on
+the first edge after the reset synchroniser lets go. The bias then starts
+from its forced zero-current state, and the calibration's first storage is
+more than a microsecond after its wake.
+
+Stretch too short for the fast mode at 32 MHz
+---------------------------------------------
+
+The stretch after an enable change was three clocks, 187.5 ns at 16 MHz
+but 93.75 ns at 32 MHz, while the full-current chain needs 126 ns at
+ss_cold to settle its stored offset after an enable (startup bench). The
+stretch is six clocks with fast high, 187.5 ns at the clock that mode is
+specified for.
+
+Reset level of the storage disturbed on enable
+----------------------------------------------
+
+Switching the tails at their drains keeps vbn still (20 to 43 mV on
+enable), but the preamplifier outputs fall by about 0.34 V when the tails
+come on, and the storage capacitors carry that step onto the storage nodes,
+which sit on vcmi. vcmi dips by 270 to 435 mV and recovers with a time
+constant of about 1.5 clocks (startup and modes benches). The dip is common
+mode and ends well inside the stretch, so the first conversion after an
+idle matches a back-to-back one (first_after_idle row). It is printed by
+the modes bench as vcmi_step_mv.

@@ -368,3 +368,95 @@ the README, Results (extracted DAC, the other blocks schematic).
      - trim_stress row, missed at -0.142, -0.196 and -0.167 V at tt,
        ss_cold and ff_hot after three recorded tries and listed in
        signoff/pending
+
+Review of the power-mode plan
+-----------------------------
+
+The plan for power-down, idle and the two comparator currents was reviewed
+against the landed circuit, with one run of the bias and comparator enable
+at ss_cold. Figures are from the sign-off run of both configurations
+(README, Results), the modes bench among them, and from ``make
+dc2m-corners`` for the 2 MS/s corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - high
+     - Waking as after a reset is 2 + 24 + 1 + 15 clocks to the first eoc,
+       2.625 µs at 16 MHz, against a 2 µs row.
+     - A wake wait of its own, eight clocks, sized from the bias's wake at
+       ss_cold (0.16 µs to 1 %, 0.23 µs for vbn in the whole circuit), and
+       no new trim search: 1.69 µs from pd's fall to the first eoc.
+     - wake_time row (modes bench); bias_wake row (startup bench); logic
+       bench: first eoc within 2 µs of pd's fall, code within its budget
+   * - P2
+     - high
+     - Half the comparator current with the old loads leaves τ at 6.1 ns at
+       ss_cold and about 0.3 LSB at the decision, or, keeping the loads,
+       A1·A2 near 13.
+     - fast low: stage 2 in its own cell with a 6/0.35 pair, 130 fF
+       storage capacitors and 67 kΩ loads, stage 1's tail 16/1, followers
+       8/2 on 4/1 sinks, 43.5 µA in all at tt against 88 µA. fast high adds
+       an equal tail and sink segment to each branch and shorts the upper
+       half of each load.
+     - analog_power_lowpower and bitcycle_residue rows (dc bench, every
+       corner); bitcycle_residue_32mhz row (dc2m, tt) and make
+       dc2m-corners; cmp bench prints tau and the residue in both modes;
+       carry and dnl rows
+   * - P3
+     - high
+     - Switching the tail gates collapses vbn from 0.70 to 0.16 V and
+       restarts the bias, and vcmi dips by 0.48 V for about 1 µs at
+       ss_cold, so the first conversion after an idle is wrong.
+     - Tails and follower sinks are switched at their drains with their
+       gates on vbn (vbn moves 20 to 43 mV). vcmi still dips by 270 to
+       435 mV through the storage capacitors and recovers with a time
+       constant of about 100 ns,
+       inside a stretch of 187.5 ns (three clocks at 16 MHz, six at
+       32 MHz with fast high). fast is taken only where tracking starts,
+       with the same stretch.
+     - first_after_idle row (modes bench, every corner); vbn_step_mv and
+       vcmi_step_mv printed by the modes and startup benches; logic bench:
+       enables move only with top reset and storing, and storage ends at
+       least the stretch later
+   * - P4
+     - medium
+     - pd cutting a cycle at once drives the plates under a boosted gate,
+       pulls top to about -0.4 V, or leaves trim plates a volt below
+       ground.
+     - pd is synchronised and taken through the end path of the step in
+       progress: TGs and boost open, then the DAC to 512 with the resets
+       closed, then the plates to ground, a trial trim bit only after
+       lsbtop's reset, and the enables last.
+     - modes bench cuts a bit cycle at 1.4 V and prints top, the plates'
+       margin and the boost margin through the entry; logic bench: pd in
+       every count of a conversion, in idle, test mode, the calibration
+       wait, a weighing and a storage, each step of the order checked
+   * - P5
+     - medium
+     - The start-up pull-up draws 0.31 µA at ss_cold in power-down, and a
+       start node left floating rises with vdda into a fight with the
+       forcing devices.
+     - In power-down the pull-up's gate goes to vdda, the start node is
+       clamped, vbn is held at ground and nb at vdda. The start node's
+       capacitor hangs from the complement of bias_pd instead of vdda, so
+       a vdda ramp cannot lift it and bias_pd's fall kicks the core awake.
+       The reset controls hold the bias off.
+     - pd_startup_current row (startup bench, vdda ramped with bias_pd
+       high); pd_current row (modes bench); planted fault
+       bias_start_clamped_after_pd fails bias_wake
+
+Lesser findings taken into the same work: the bootstrap capacitor floated
+for a whole idle (the sampler bench now tracks 100 µs with the boost
+released and prints the loss, and with it held for comparison); power-down
+in test mode re-enters through the test entry (logic bench); the modes
+bench and dc2m at two more corners were estimated at 35 to 40 CPU-minutes
+(the dc2m corners run in ``make dc2m-corners``, and the README has a CPU
+table).
