@@ -624,8 +624,10 @@ the bootstrap capacitor floated for the whole idle. After 100 µs at ff_hot
 the boosted gate's overdrive had fallen by 0.87 V (sampler bench). Idle now
 tracks with the boost released. The capacitor is then not recharged either,
 but its charging device leaks it only to a floor, and the next boost loses
-56 mV at ff_hot after 100 µs or 2 ms of idle. The high-threshold PMOS
-devices below took that to a fraction of a millivolt.
+56 mV at ff_hot after 100 µs or 2 ms of idle. With the high-threshold
+PMOS devices of the next note the loss is under a millivolt at tt and
+ss_cold, and at ff_hot the capacitor ends a long idle 29 mV higher than a
+short one (sampler bench of the sign-off run).
 
 Power-down current at ff_hot in the sampler
 -------------------------------------------
@@ -638,8 +640,9 @@ sampler's control inverters, all at L = 0.15 µm. The eight PMOS devices that
 hold the full supply off in hold and power-down (MG, MGP, MGH, MVP and the
 PMOS of the trkw, trkl, bstl and bstw inverters) are now pfet_01v8_hvt. The
 sampler alone in its power-down state then draws 0.85 nA at ff_hot instead
-of 810 nA (a transient of the sampler cell at ff_hot), and the sampler
-bench's figures at tt and ss_cold stay as they were.
+of 810 nA (a transient of the sampler cell at ff_hot), the sampler bench's
+figures at tt and ss_cold stay as they were, and the modes bench reads
+0.27 µA at ff_hot, most of it the comparator's bias.
 
 Reset level quantised by a measure
 ----------------------------------
