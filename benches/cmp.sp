@@ -35,8 +35,32 @@ vtop_lsb top_lsb 0 pwl(0 0
 + {15.5*tclk} -0.5 {15.5*tclk+1n} 0
 + {20.5*tclk} 0 {20.5*tclk+1n} 100
 + {21.5*tclk} 100 {21.5*tclk+1n} 1)
+
+* a conversion's residues near one end of the range: six overdriven
+* decisions of one sign, then +1, -0.5, +0.5 and -0.25 lsb; the second
+* conversion holds zero before and after the overdriven cycles
+vsequence_lsb sequence_lsb 0 pwl(0 0
++ {4.5*tclk} 0 {4.5*tclk+1n} 505
++ {5.5*tclk} 505 {5.5*tclk+1n} 249
++ {6.5*tclk} 249 {6.5*tclk+1n} 121
++ {7.5*tclk} 121 {7.5*tclk+1n} 57
++ {8.5*tclk} 57 {8.5*tclk+1n} 25
++ {9.5*tclk} 25 {9.5*tclk+1n} 9
++ {10.5*tclk} 9 {10.5*tclk+1n} 1
++ {11.5*tclk} 1 {11.5*tclk+1n} -0.5
++ {12.5*tclk} -0.5 {12.5*tclk+1n} 0.5
++ {13.5*tclk} 0.5 {13.5*tclk+1n} -0.25
++ {14.5*tclk} -0.25 {14.5*tclk+1n} 0
++ {22.5*tclk} 0 {22.5*tclk+1n} 505
++ {23.5*tclk} 505 {23.5*tclk+1n} 249
++ {24.5*tclk} 249 {24.5*tclk+1n} 121
++ {25.5*tclk} 121 {25.5*tclk+1n} 57
++ {26.5*tclk} 57 {26.5*tclk+1n} 25
++ {27.5*tclk} 25 {27.5*tclk+1n} 9
++ {28.5*tclk} 9 {28.5*tclk+1n} 0)
+vsequence sequence 0 0
 vlsb_scale lsb_scale 0 {1.5/1024}
-btop top_source 0 v = 0.75 + v(top_lsb)*v(lsb_scale)
+btop top_source 0 v = 0.75 + (v(top_lsb)*(1 - v(sequence)) + v(sequence_lsb)*v(sequence))*v(lsb_scale)
 vsearch search_step 0 pwl(0 0 {4.5*tclk} 0 {4.5*tclk+1n} 1)
 vtrial trial 0 0
 btrial top_node top_source v = v(trial)*v(search_step)
@@ -47,7 +71,9 @@ ctop inp 0 6.7p
 voos oos_source 0 pwl(0 {vccd} {3.5*tclk} {vccd} {3.5*tclk+1n} 0
 + {15.5*tclk} 0 {15.5*tclk+1n} {vccd} {19.5*tclk} {vccd} {19.5*tclk+1n} 0)
 vclk1 clk_first 0 pulse(0 {vccd} {5*tclk} 1n 1n {0.5*tclk-1n} {tclk} 10)
-vclk2 clk_source clk_first pulse(0 {vccd} {21*tclk} 1n 1n {0.5*tclk-1n} {tclk} 1)
+vclk2 clk_second clk_first pulse(0 {vccd} {21*tclk} 1n 1n {0.5*tclk-1n} {tclk} 1)
+vclk3 clk_third 0 pulse(0 {vccd} {22*tclk} 1n 1n {0.5*tclk-1n} {tclk} 9)
+bclk clk_source 0 v = v(clk_second) + v(clk_third)*v(sequence)
 xoos oos_source 0 0 vccd vccd oos sky130_fd_sc_hd__buf_2
 xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
 
@@ -101,6 +127,12 @@ let vdd_now = v(vdda)[0]
 meas tran supply_current avg i(vsupply) from=0 to=1000n
 let power_uw = -1e6*supply_current*vdd_now
 
+* small-signal gain from the first half-lsb step, before any overdrive
+let latch_in = v(xcmp.latp) - v(xcmp.latn)
+meas tran stored_zero find latch_in at={4.45*62.5n}
+meas tran half_step find latch_in at={5*62.5n - 2n}
+let small_gain = (half_step - stored_zero)/(0.5*$lsb)
+
 * decisions, read just before the next rising edge
 let expected = vector(11)
 compose expected values 1 0 1 0 0 1 1 0 0 1 1
@@ -149,6 +181,7 @@ set gain = $&chain_gain
 set decide = $&decide_ns
 set residue_lsb = $&residue_late
 set tau = $&tau_value
+set gain_small = $&small_gain
 destroy all
 
 * fast mode: the same conversions with cmp_fast high, read half a 32 mhz
@@ -215,6 +248,48 @@ while step < 12
   let step = step + 1
 end
 let offset_lsb = ($low + $high)/2/$lsb + 0.5
+alter vtrial dc = 0
+
+* the residue sequence and its mirror: wrong decisions in the first
+* conversion, and in the second the latch input at zero after the
+* overdriven cycles against before them
+alter vsequence dc = 1
+save dcmp vdda xcmp.latp xcmp.latn
+set sequence_passed = 0
+set shift_worst = 0
+foreach sign 1 -1
+  let scale = $sign*$lsb
+  alter vlsb_scale dc = $&scale
+  tran 0.05n 1900n
+  let t = 62.5n
+  let vdd_now = v(vdda)[0]
+  compose expected values 1 1 1 1 1 1 1 0 1 0
+  if $sign lt 0
+    let expected = 1 - expected
+  end
+  let index = 0
+  while index < 10
+    let sample_time = (5.95 + index)*t
+    meas tran level find v(dcmp) at=sample_time
+    let decision = level/vdd_now gt 0.5
+    if decision eq expected[index]
+      let passed_now = $sequence_passed + 1
+      set sequence_passed = $&passed_now
+    end
+    let index = index + 1
+  end
+  let latch_in = v(xcmp.latp) - v(xcmp.latn)
+  meas tran held_before find latch_in at={22*62.5n - 2n}
+  meas tran held_after find latch_in at={30*62.5n - 2n}
+  let shift_lsb = abs(held_after - held_before)/($gain_small*$lsb)
+  if shift_lsb gt $shift_worst
+    set shift_worst = $&shift_lsb
+  end
+  destroy all
+end
+alter vsequence dc = 0
+alter vlsb_scale dc = $lsb
+let sequence_failed = 20 - $sequence_passed
 
 echo "power_uw = $power"
 echo "offset_lsb = $&offset_lsb"
@@ -230,5 +305,7 @@ echo "tau_fast_ns = $tau_fast"
 echo "chain_gain_fast = $gain_fast"
 echo "decide_ns = $decide"
 echo "latch_decide_ns = $latch_worst"
+echo "sequence_failed = $&sequence_failed"
+echo "overdrive_shift_lsb = $shift_worst"
 .endc
 .end
