@@ -118,7 +118,8 @@ Operating conditions
      - corners simulated
    * - vdda, vccd
      - 1.62 to 1.98 V (vccd ≥ vref)
-     - 1.62 V at ss_cold, 1.8 V at tt, 1.98 V at ff_hot
+     - 1.62 V at ss_cold, 1.8 V at tt, 1.98 V at ff_hot, and 1.62 V at
+       85 °C with typical and fast transistors
    * - temperature
      - -40 to 85 °C
      - -40, 27 and 85 °C
@@ -135,7 +136,11 @@ Operating conditions
 The corners are tt (typical process, 1.8 V, 27 °C), ss_cold (slow process,
 high resistance and capacitance, 1.62 V, -40 °C) and ff_hot (fast process,
 low resistance and capacitance, 1.98 V, 85 °C). Mismatch rows use fixed
-seeds at tt.
+seeds at tt. The DC set and the comparator's residue sequence also run at
+1.62 V and 85 °C with typical transistors (nominal passives) and with fast
+transistors (low passives), where the comparator's storage nodes rise
+furthest above vdda. Those rows carry "hot_low" in their names and fill the
+tt and ff_hot columns of the results table.
 
 Performance
 -----------

@@ -682,3 +682,42 @@ constant of about 1.5 clocks (startup and modes benches). The dip is common
 mode and ends well inside the stretch, so the first conversion after an
 idle matches a back-to-back one (first_after_idle row). It is printed by
 the modes bench as vcmi_step_mv.
+
+Storage nodes discharged above vdda at 85 °C and 1.62 V
+-------------------------------------------------------
+
+At 1.62 V and 85 °C the DC set converted 0.01 V to code 10 and 1.49 V to
+1014 with fast transistors (worst 3.67 LSB), and 0.1 V to 70 with typical
+ones (2.23 LSB), while the three sign-off corners passed (dc bench,
+extracted DAC). The comparator bench's residue sequence showed the cause.
+After six overdriven bit cycles of one sign the latch input had moved by
+2.94 LSB (fast) and 1.40 LSB (typical), and +1 and +0.5 LSB were decided
+wrongly. An overdriven stage lifts its high storage node about 0.4 V above
+vcmi (1.08 V), and each latch reset kicks the latch inputs up by another
+0.4 V through the followers, so latp reached 1.85 V against a vdda of
+1.62 V. The PMOS half of each storage switch was an lvt device with its
+gate and well at vdda, which already passes 0.28 µA with its drain at vdda
+at ff and 85 °C (a DC sweep of the device), and the high storage node lost
+charge with the sign of the early decisions. At ff_hot the same leak moved
+the latch input by 0.040 LSB. Three changes were tried on the sequence at
+ff, 1.62 V, 85 °C (comparator alone, schematic):
+
+- Diode-connected lvt NMOS clamps (1/0.5 µm) across each stage's drains
+  held the overdriven level 0.27 V below vdda, but the latch reset still
+  took latp above vdda and the latch input moved by 24 mV (0.38 LSB).
+- An hvt PMOS of the former size (2/0.35 µm) left 4 µV of movement, but
+  its on-resistance doubled the storage nodes' time constant (45 against
+  22 ns at tt, for a 10 LSB step at top during storage).
+- An hvt PMOS of 4/0.15 µm stays off with latp 0.23 V above vdda, and the
+  storage nodes' time constant stays within 2 % of the lvt device's at tt
+  and ss_cold with both currents (22.4 and 27.2 ns with the 1 MS/s
+  current).
+
+The last is the storage switch's PMOS half in both preamplifiers. With it
+the latch input moves by at most 0.0014 LSB at 1.62 V and 85 °C and every
+decision of the sequence is right, and the DC set converts within 1.23 LSB
+with fast transistors and 1.03 LSB with typical ones (cmp and dc benches,
+extracted DAC). The same leak had slowed the recovery from the comparator
+bench's 100 LSB step at the sign-off corners too, so its settling-tail time
+constant at tt fell from 3.00 to 1.23 ns. The latch reset's 0.4 V kick on
+the latch inputs is still there and is common mode.

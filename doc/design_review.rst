@@ -460,3 +460,22 @@ in test mode re-enters through the test entry (logic bench); the modes
 bench and dc2m at two more corners were estimated at 35 to 40 CPU-minutes
 (the dc2m corners run in ``make dc2m-corners``, and the README has a CPU
 table).
+
+Review of the storage switch repair
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - At 1.62 V and 85 °C stage outputs pass vdda by 0.23 V, the lvt PMOS
+       storage switches leak, and the DC set misses by 3.67 LSB.
+     - hvt PMOS halves, 4/0.15 µm.
+     - comparator_sequence, overdrive_hold and dc_codes_hot_low rows

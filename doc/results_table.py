@@ -22,6 +22,7 @@ ROWS = [
     ("carry_step_mismatch", "the same, 10 mismatch samples", "≤ 0.5 LSB", EXTRACTED, 3),
     ("carry_step_dac", "carry step error, DAC and drivers alone, trim 16", "≤ 0.5 LSB", EXTRACTED, 3),
     ("dc_codes", "DC set of 0.1, 1.4, 0.1, 0.55, 0.95, 1.49 and 0.01 V against ideal", "≤ 2 LSB", EXTRACTED, 2),
+    ("dc_codes_hot_low", "the same at 1.62 V and 85 °C, typical and fast transistors (own)", "≤ 2 LSB", EXTRACTED, 2),
     ("cal_time", "reset release to ready", "≤ 4 µs", EXTRACTED, 3),
     ("comparator_noise", "comparator input noise, estimate from .noise", "≤ 0.3 LSB rms", SCHEMATIC, 3),
     ("dnl", "DNL after calibration, 30 mismatch samples", "≤ 0.75 LSB", MODEL, 3),
@@ -55,6 +56,12 @@ ROWS = [
     ("residue_agreement", "residue after the last bit, model against transistors (own)", "≤ 0.1 LSB",
      "model and transistors", 3),
     ("latch_decision_time", "latch decision from ±0.1 mV (own)", "≤ 10 ns", SCHEMATIC, 2),
+    ("comparator_sequence", "wrong decisions of a conversion's residues and their mirror (own)", "0", SCHEMATIC, 0),
+    ("comparator_sequence_hot_low", "the same at 1.62 V and 85 °C, typical and fast transistors (own)", "0",
+     SCHEMATIC, 0),
+    ("overdrive_hold", "latch input moved by six overdriven cycles (own)", "≤ 0.05 LSB", SCHEMATIC, 4),
+    ("overdrive_hold_hot_low", "the same at 1.62 V and 85 °C, typical and fast transistors (own)", "≤ 0.05 LSB",
+     SCHEMATIC, 4),
     ("offset_after_storage", "offset after storage, 3σ of 10 samples (own, stretch)", "≤ 0.15 LSB", SCHEMATIC, 3),
     ("analog_power_lowpower", "vdda, vref and vcm power at 1 MS/s, fast low (own)", "≤ 120 µW at tt", EXTRACTED, 1),
     ("bitcycle_residue", "latch input settled at T/2 - 2 ns, 16 MHz, fast low (own)", "≤ 0.25 LSB", EXTRACTED, 3),
@@ -100,7 +107,8 @@ def open_rows():
 def cells(entries, digits, larger_is_worse):
     if not entries:
         return None
-    by_corner = {where: value for where, value in entries if where in CORNERS}
+    # a row run at other conditions fills the column of its corner, and says so in its text
+    by_corner = {where.split()[0]: value for where, value in entries if where.split()[0] in CORNERS}
     samples = [value for where, value in entries if "sample" in where or "sigma" in where]
     if samples:
         worst = max(samples, key=abs) if "sigma" in entries[0][0] else (max(samples) if larger_is_worse else min(samples))

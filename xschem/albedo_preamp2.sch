@@ -143,33 +143,33 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l42 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {estimated bottom plate and wire load} 1690 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=M6
-L=0.35
-W=2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 500 0 0 {name=M6
+L=0.15
+W=4
 nf=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 470 0 1 {name=l100 sig_type=std_logic lab=vcmi}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l101 sig_type=std_logic lab=oosb}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l102 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l103 sig_type=std_logic lab=vdda}
-T {pmos half of the reset, since body effect leaves m4 nearly off at 1.18 v; 0.35 is the least lvt pmos length} 890 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 500 0 0 {name=M7
-L=0.35
-W=2
+T {pmos half of the reset, since body effect leaves m4 nearly off at 1.18 v; hvt, because the output rises above vdda in overdriven bit cycles and at each latch reset, where an lvt device with its gate at vdda conducts; 4/0.15 resets as fast as an lvt 2/0.35} 890 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 500 0 0 {name=M7
+L=0.15
+W=4
 nf=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l110 sig_type=std_logic lab=vcmi}
