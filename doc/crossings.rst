@@ -46,7 +46,8 @@ first crossing only.
      - 85 °C
      - 1.62 V
 
-Results of the run of 2026-12-25:
+Results of the run of 2026-12-26, on the circuit with the hvt storage
+switches in the preamplifiers:
 
 .. list-table::
    :header-rows: 1
@@ -59,28 +60,28 @@ Results of the run of 2026-12-25:
      - ff_rc_high
    * - comparator_noise (LSB rms)
      - ≤ 0.3
-     - 0.063
-     - 0.099
-     - 0.071
-     - 0.090
+     - 0.073
+     - 0.113
+     - 0.080
+     - 0.106
    * - bias_startup (µs)
      - ≤ 2
-     - 1.025
-     - 1.008
-     - 1.017
+     - 1.027
+     - 1.007
+     - 1.016
      - 1.018
    * - tracking_full_step (LSB)
      - ≤ 0.1
      - 2.0e-7
-     - 1.1e-6
+     - 2.1e-6
      - 2.0e-7
-     - 5.1e-7
+     - 1.4e-6
    * - sampler_ron_flatness (Ω)
      - ≤ 100
      - 5.6
-     - 12.4
-     - 11.6
-     - 12.6
+     - 12.3
+     - 11.5
+     - 12.5
    * - top_reset_offset (mV)
      - ≤ 20
      - 1.8
@@ -89,49 +90,101 @@ Results of the run of 2026-12-25:
      - 4.6
    * - stage1_tail_margin (mV)
      - ≥ 50
-     - 88
-     - 134
-     - 68
-     - 161
+     - 105
+     - 155
+     - 84
+     - 183
    * - comparator_decisions (wrong of 11)
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - comparator_sequence (wrong of 20)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - overdrive_hold (LSB)
+     - ≤ 0.05
+     - 0.0004
+     - 0.0014
+     - 0.0007
+     - 0.0002
    * - latch_decision_time (ns)
      - ≤ 10
-     - 2.73
-     - 3.07
-     - 2.74
-     - 3.50
+     - 4.04
+     - 4.71
+     - 3.94
+     - 5.37
    * - offset_after_storage, 3σ of 10 samples (LSB, stretch)
      - ≤ 0.15
-     - 0.077
+     - 0.151
      -
      -
      -
    * - carry_step_dac (LSB, extracted DAC)
      - ≤ 0.5
-     - 0.128
-     - 0.117
-     - 0.125
-     - 0.121
+     - 0.096
+     - 0.088
+     - 0.081
+     - 0.089
 
-Every row holds at every crossing, and no block had to be mended. The
-cdac bench's weighing found trim code 16 at every crossing, with a step
-of 0.21 to 0.23 LSB. The lowest tail margin is at ss_rc_low (68 mV),
-because the low poly resistance raises the current of the constant-gm bias,
-and with it the tail's saturation voltage and the input pair's gate-source
-voltage.
+Every binding row holds at every crossing. The stretch row
+offset_after_storage reads 3σ 0.151 LSB at ss_cold_high, just over its
+0.15 LSB, as it is missed at tt with the 1 MS/s current. The cdac bench's
+weighing found trim code 16 at the crossings with high passives and 15 at
+those with low passives, with steps of 0.19 to 0.34 LSB. The lowest tail
+margin is at ss_rc_low (84 mV), because the low poly resistance raises the
+current of the constant-gm bias, and with it the tail's saturation voltage
+and the input pair's gate-source voltage.
 
 The sampler bench steps its input by the full 1.5 V in 1 ns while the
 transmission gates are closed, which no input through the specified
 source does. Top then reaches 2.08 V at ss_rc_low, and the largest voltage
-across an input switch is 1.73 V there and 2.07 V at ss_cold_high (vccd
+across an input switch is 1.73 V there and 2.09 V at ss_cold_high (vccd
 1.98 V). These are printed figures of the bench, not rows. In the converter the input moves
 at most 2.3 V/µs, and the dc bench holds the stress on the input switches
 (switch_stress, open) at the three corners.
+
+DC set at 1.62 V and 85 °C
+--------------------------
+
+The whole converter runs the dc bench's DC set at the low supply and the
+hot end, where the comparator's storage nodes rise furthest above vdda in
+overdriven bit cycles. The rows dc_codes_hot_low, comparator_sequence_hot_low
+and overdrive_hold_hot_low run it in CI with typical and fast transistors.
+Slow transistors at the same crossing ran once outside CI
+(``signoff sim signoff/albedo.toml dc --corner ss_cold --at vdd=1.62 --at
+temp=85 --at vccd=1.62``, high passives). vccd is 1.62 V in every case. The
+DAC is extracted and the other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistors, passives
+     - codes of 0.1, 1.4, 0.1, 0.55, 0.95, 1.49, 0.01 V
+     - worst error (LSB, ≤ 2)
+     - run
+   * - tt, nominal
+     - 68 956 68 376 649 1017 7
+     - 1.03
+     - sign-off of the CI run
+   * - ff, low
+     - 69 956 69 376 649 1017 7
+     - 1.23
+     - sign-off of the CI run
+   * - ss, high
+     - 68 956 68 376 649 1017 7
+     - 1.03
+     - outside CI, 2026-12-26
+
+The search found trim code 16 with typical and slow transistors and 15 with
+fast ones. With the earlier lvt PMOS storage switches the same set read 70 955 70 375
+649 1016 8 with typical transistors (2.23 LSB) and 71 953 71 375 649 1014
+10 with fast ones (3.67 LSB), on the same benches (design notes, Storage
+nodes discharged above vdda at 85 °C and 1.62 V).
 
 Carry step over 50 mismatch samples
 -----------------------------------
@@ -140,7 +193,9 @@ Carry step over 50 mismatch samples
 other blocks schematic) over 50 fixed-seed mismatch samples at tt, the first
 ten being the samples of the carry_step_mismatch row. Results of the run of
 2026-12-25, the worst carry error after calibration over the 31 multiples
-of 32 of each sample:
+of 32 of each sample. That run was made on the circuit before the trim bank
+was shielded, the calibration slot lengthened, the comparator given its
+power modes and its storage switches made hvt, and has not been repeated.
 
 .. list-table::
    :header-rows: 1

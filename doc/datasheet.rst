@@ -140,14 +140,16 @@ seeds at tt. The DC set and the comparator's residue sequence also run at
 1.62 V and 85 °C with typical transistors (nominal passives) and with fast
 transistors (low passives), where the comparator's storage nodes rise
 furthest above vdda. Those rows carry "hot_low" in their names and fill the
-tt and ff_hot columns of the results table.
+tt and ff_hot columns of the results table. With slow transistors at the
+same supply and temperature, run once outside CI, the DC set converts
+within 1.03 LSB (doc/crossings.rst).
 
 Performance
 -----------
 
 The table holds every row of the specification and of the project's own
 at every corner where it is judged. All figures come from the sign-off of
-one clean-clone CI run on 2026-12-25 (``bash .ci/run``, which runs
+one clean-clone CI run on 2026-12-26 (``bash .ci/run``, which runs
 signoff/albedo_cdac.toml and signoff/albedo.toml), and the 2 MS/s corners
 from ``make dc2m-corners`` on the same circuit. The 1 MS/s rows run with
 fast low. Rows of the project's own carry "(own)". The converter ends
@@ -202,6 +204,14 @@ README's results table is written from the same run by the same generator.
      - 1.33
      - transistors, extracted DAC
      - met
+   * - dc_codes_hot_low
+     - the same at 1.62 V and 85 °C, typical and fast transistors (own)
+     - ≤ 2 LSB
+     - 1.03
+     -  
+     - 1.23
+     - transistors, extracted DAC
+     - met
    * - cal_time
      - reset release to ready
      - ≤ 4 µs
@@ -214,14 +224,14 @@ README's results table is written from the same run by the same generator.
      - comparator input noise, estimate from .noise
      - ≤ 0.3 LSB rms
      - 0.094
-     - 0.076
-     - 0.109
+     - 0.075
+     - 0.110
      - transistors, schematic
      - met
    * - dnl
      - DNL after calibration, 30 mismatch samples
      - ≤ 0.75 LSB
-     - worst of 30: 0.391
+     - worst of 30: 0.406
      -  
      -  
      - model, extracted DAC
@@ -239,7 +249,7 @@ README's results table is written from the same run by the same generator.
      - ≥ 56 dB
      - 60.9
      - 61.1
-     - 60.9
+     - 60.8
      - model, extracted DAC
      - met
    * - analog_power
@@ -262,7 +272,7 @@ README's results table is written from the same run by the same generator.
      - bias start-up from zero
      - ≤ 2 µs
      - 1.019
-     - 1.029
+     - 1.030
      - 1.011
      - transistors, schematic
      - met
@@ -319,7 +329,7 @@ README's results table is written from the same run by the same generator.
      - ≥ 58 dB
      - 60.9
      - 61.1
-     - 60.9
+     - 60.8
      - model, extracted DAC
      - stretch, met
    * - dc_codes_2msps
@@ -450,10 +460,42 @@ README's results table is written from the same run by the same generator.
      - 4.63
      - transistors, schematic
      - met
+   * - comparator_sequence
+     - wrong decisions of a conversion's residues and their mirror (own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors, schematic
+     - met
+   * - comparator_sequence_hot_low
+     - the same at 1.62 V and 85 °C, typical and fast transistors (own)
+     - 0
+     - 0
+     -  
+     - 0
+     - transistors, schematic
+     - met
+   * - overdrive_hold
+     - latch input moved by six overdriven cycles (own)
+     - ≤ 0.05 LSB
+     - 0.0001
+     - 0.0006
+     - 0.0009
+     - transistors, schematic
+     - met
+   * - overdrive_hold_hot_low
+     - the same at 1.62 V and 85 °C, typical and fast transistors (own)
+     - ≤ 0.05 LSB
+     - 0.0009
+     -  
+     - 0.0014
+     - transistors, schematic
+     - met
    * - offset_after_storage
      - offset after storage, 3σ of 10 samples (own, stretch)
      - ≤ 0.15 LSB
-     - 3σ: 0.193
+     - 3σ: 0.191
      -  
      -  
      - transistors, schematic
@@ -469,15 +511,15 @@ README's results table is written from the same run by the same generator.
    * - bitcycle_residue
      - latch input settled at T/2 - 2 ns, 16 MHz, fast low (own)
      - ≤ 0.25 LSB
+     - 0.012
+     - 0.020
      - 0.011
-     - 0.024
-     - 0.010
      - transistors, extracted DAC
      - met
    * - bitcycle_residue_32mhz
      - the same at 32 MHz, fast high (own)
      - ≤ 0.25 LSB
-     - 0.034
+     - 0.044
      -  
      -  
      - transistors, extracted DAC
@@ -485,9 +527,9 @@ README's results table is written from the same run by the same generator.
    * - pd_current
      - vdda, vref and vcm current in power-down (own)
      - ≤ 1 µA
-     - 0.0039
-     - 0.0017
-     - 0.2746
+     - 0.0040
+     - 0.0018
+     - 0.2747
      - transistors, extracted DAC
      - met
    * - idle_power
@@ -535,22 +577,22 @@ README's results table is written from the same run by the same generator.
      - ≤ 2 µs
      - 0.145
      - 0.162
-     - 0.128
+     - 0.127
      - transistors, schematic
      - met
    * - pd_startup_current
      - bias current with vdda ramped in power-down (own)
      - ≤ 1 µA
-     - 0.0074
+     - 0.0039
      - 0.0020
-     - 0.2037
+     - 0.1904
      - transistors, schematic
      - met
 
 .. end of results table
 
 INL is end-point INL (the line through the first and last transitions).
-Over the same samples the best-fit INL is at most 0.194 LSB. "worst of N"
+Over the same samples the best-fit INL is at most 0.266 LSB. "worst of N"
 is the worst mismatch sample at tt.
 
 Reported, not binding
@@ -581,17 +623,17 @@ Reported, not binding
      - below 0.001
      - dc bench, extracted DAC
    * - SFDR, dB
-     - 83.2
      - 83.0
+     - 83.2
      - 84.3
      - spectrum bench, model
    * - ENOB, bits
      - 9.83
      - 9.85
-     - 9.82
+     - 9.81
      - spectrum bench, model
    * - comparator offset after storage, 3σ of 10 samples, LSB
-     - 0.193
+     - 0.191
      -
      -
      - offset bench, schematic
@@ -632,9 +674,9 @@ run at 2 MS/s.
      - ff_hot
      - run
    * - power-down (pd high), µA
-     - 0.0039
-     - 0.0017
-     - 0.2746
+     - 0.0040
+     - 0.0018
+     - 0.2747
      - modes bench
    * - idle (start low), µW
      - 16.1
@@ -648,18 +690,18 @@ run at 2 MS/s.
      - modes bench
    * - energy of a conversion from idle, pJ
      - 108.2
-     - 89.2
+     - 89.1
      - 139.0
      - modes bench
    * - 1 MS/s, fast low, µW
      - 112.0
      - 89.9
-     - 147.8
+     - 147.7
      - dc bench
    * - 2 MS/s, fast high, 32 MHz, µW
      - 206.8
      - 167.1
-     - 269.0
+     - 268.9
      - dc2m bench (ss_cold and ff_hot: make dc2m-corners)
    * - wake, pd falling to the first eoc, µs
      - 1.689
@@ -694,8 +736,8 @@ as one over the square of lsbtop's capacitance.
 
 The search takes one comparator decision a bit, so the comparator's noise
 (0.094 LSB rms at tt with the 1 MS/s current) and its residual offset
-enter the code it finds. On the model it found 15 in 15 samples and 16 in
-15. The worst DNL after calibration is 0.391 LSB (sample 12, code 255, trim
+enter the code it finds. On the model it found 15 in 16 samples and 16 in
+14. The worst DNL after calibration is 0.406 LSB (sample 12, code 255, trim
 16), the same as with the trim held at 16 over all samples. Both stay within the
 specification's 0.75 LSB.
 
@@ -709,14 +751,14 @@ specification's 0.75 LSB.
      - before calibration
      - after calibration
    * - worst DNL magnitude, LSB, mean
-     - 0.264
-     - 0.274
+     - 0.271
+     - 0.278
    * - worst DNL magnitude, LSB, worst of 30
-     - 0.391
-     - 0.391
+     - 0.406
+     - 0.406
    * - worst end-point INL magnitude, LSB, mean
-     - 0.210
-     - 0.212
+     - 0.211
+     - 0.215
    * - worst end-point INL magnitude, LSB, worst of 30
      - 0.300
      - 0.300
@@ -1021,7 +1063,7 @@ These stand in signoff/pending, with their best figures:
   as its bit is released. The row reads -0.142, -0.196 and -0.167 V, and it
   is recorded as out of reach after three attempts.
 - offset_after_storage (a stretch row of the project's own): with the
-  comparator's 1 MS/s current the offset left after storage is 3σ 0.193 LSB
+  comparator's 1 MS/s current the offset left after storage is 3σ 0.191 LSB
   over 10 samples at tt (offset bench, schematic), against 0.15 LSB. It was
   0.104 LSB with the full-current chain. The weighing takes it one for one,
   and the carry rows over mismatch are met with it.

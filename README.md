@@ -31,7 +31,7 @@ analog current off. The controller is synthesisable SystemVerilog.
 ## Results
 
 All figures below come from the sign-off of the clean-clone CI run of this
-checkout on 2026-12-25 (`bash .ci/run`, which runs `make test`: unit tests,
+checkout on 2026-12-26 (`bash .ci/run`, which runs `make test`: unit tests,
 lint, then `signoff run` of `signoff/albedo_cdac.toml` and
 `signoff/albedo.toml` side by side), with the controller co-simulated from
 its RTL. The split DAC is drawn in Magic and simulated as extracted
@@ -47,8 +47,11 @@ takes from block simulations at its own corner and mismatch sample
 comparator's 1 MS/s current, and dc2m with fast high. The corners are
 those of the specification: tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C)
 and ff_hot (1.98 V, 85 °C). Mismatch rows use fixed-seed samples at tt.
+Rows named hot_low run at 1.62 V and 85 °C, where the comparator's storage
+nodes rise furthest above vdda, with typical transistors in the tt column
+and fast transistors (low passives) in the ff_hot column.
 The drawn DAC signs off (SIGNOFF PASS). The converter ends SIGNOFF OPEN,
-with 37 of its 40 judged items met, and the three rows that fail
+with 42 of its 45 judged items met, and the three rows that fail
 (switch_stress, node_range and trim_stress, all of the project's own) are
 listed in `signoff/pending`. switch_stress and trim_stress are recorded as
 out of reach after three attempts each (doc/attempts). The stretch row
@@ -63,21 +66,22 @@ faults of the converter and the layout fault of the drawn DAC are caught.
 | carry_step_mismatch | the same, 10 mismatch samples | ≤ 0.5 LSB | worst of 10: 0.375 |  |  | transistors, extracted DAC | met |
 | carry_step_dac | carry step error, DAC and drivers alone, trim 16 | ≤ 0.5 LSB | 0.127 | 0.096 | 0.084 | transistors, extracted DAC | met |
 | dc_codes | DC set of 0.1, 1.4, 0.1, 0.55, 0.95, 1.49 and 0.01 V against ideal | ≤ 2 LSB | 1.33 | 1.03 | 1.33 | transistors, extracted DAC | met |
+| dc_codes_hot_low | the same at 1.62 V and 85 °C, typical and fast transistors (own) | ≤ 2 LSB | 1.03 |  | 1.23 | transistors, extracted DAC | met |
 | cal_time | reset release to ready | ≤ 4 µs | 3.483 | 3.483 | 3.483 | transistors, extracted DAC | met |
-| comparator_noise | comparator input noise, estimate from .noise | ≤ 0.3 LSB rms | 0.094 | 0.076 | 0.109 | transistors, schematic | met |
-| dnl | DNL after calibration, 30 mismatch samples | ≤ 0.75 LSB | worst of 30: 0.391 |  |  | model, extracted DAC | met |
+| comparator_noise | comparator input noise, estimate from .noise | ≤ 0.3 LSB rms | 0.094 | 0.075 | 0.110 | transistors, schematic | met |
+| dnl | DNL after calibration, 30 mismatch samples | ≤ 0.75 LSB | worst of 30: 0.406 |  |  | model, extracted DAC | met |
 | inl | end-point INL after calibration, 30 samples | ≤ 1 LSB | worst of 30: 0.300 |  |  | model, extracted DAC | met |
-| sndr | SNDR, 489 kHz at -0.5 dBFS, 1 MS/s | ≥ 56 dB | 60.9 | 61.1 | 60.9 | model, extracted DAC | met |
+| sndr | SNDR, 489 kHz at -0.5 dBFS, 1 MS/s | ≥ 56 dB | 60.9 | 61.1 | 60.8 | model, extracted DAC | met |
 | analog_power | vdda, vref and vcm power at 1 MS/s | ≤ 250 µW at tt | 112.0 |  |  | transistors, extracted DAC | met |
 | sine_tt | 16 conversions of a 0.49 MHz sine, worst residual | ≤ 2 LSB | 0.541 |  |  | transistors, extracted DAC | met |
-| bias_startup | bias start-up from zero | ≤ 2 µs | 1.019 | 1.029 | 1.011 | transistors, schematic | met |
+| bias_startup | bias start-up from zero | ≤ 2 µs | 1.019 | 1.030 | 1.011 | transistors, schematic | met |
 | model_agreement | model against transistors on the DC set | ≤ 1 LSB | 1 | 1 | 0 | model and transistors | met |
 | logic_bench | failed checks of the controller's testbench | 0 | 0 |  |  | RTL and model | met |
 | logic_reset | controller outputs unknown after reset, in Icarus | 0 | 0 |  |  | RTL | met |
 | flow_setup_slack | setup slack, routed, slow and fast, 5 % derate | ≥ 0 ns | 8.58 |  |  | routed controller | met |
 | flow_hold_slack | hold slack, routed, slow and fast, 5 % derate | ≥ 0 ns | 0.13 |  |  | routed controller | met |
 | flow_violations | detailed-route DRC violations | 0 | 0 |  |  | routed controller | met |
-| sndr_stretch | SNDR (stretch) | ≥ 58 dB | 60.9 | 61.1 | 60.9 | model, extracted DAC | stretch, met |
+| sndr_stretch | SNDR (stretch) | ≥ 58 dB | 60.9 | 61.1 | 60.8 | model, extracted DAC | stretch, met |
 | dc_codes_2msps | DC set at 2 MS/s with a 32 MHz clock (stretch) | ≤ 2 LSB | 1.33 |  |  | transistors, extracted DAC | stretch, met |
 | flow_setup_slack_32mhz | setup slack at 32 MHz (own, stretch) | ≥ 0 ns | 2.96 |  |  | routed controller | stretch, met |
 | flow_hold_slack_32mhz | hold slack at 32 MHz (own, stretch) | ≥ 0 ns | 0.13 |  |  | routed controller | stretch, met |
@@ -94,18 +98,22 @@ faults of the converter and the layout fault of the drawn DAC are caught.
 | trim_code_agreement | carry error at trim 14 to 17, model against transistors (own) | ≤ 0.03 LSB | 0.009 | 0.013 | 0.006 | model and transistors | met |
 | residue_agreement | residue after the last bit, model against transistors (own) | ≤ 0.1 LSB | 0.002 | 0.009 | 0.003 | model and transistors | met |
 | latch_decision_time | latch decision from ±0.1 mV (own) | ≤ 10 ns | 4.38 | 4.45 | 4.63 | transistors, schematic | met |
-| offset_after_storage | offset after storage, 3σ of 10 samples (own, stretch) | ≤ 0.15 LSB | 3σ: 0.193 |  |  | transistors, schematic | stretch, missed |
+| comparator_sequence | wrong decisions of a conversion's residues and their mirror (own) | 0 | 0 | 0 | 0 | transistors, schematic | met |
+| comparator_sequence_hot_low | the same at 1.62 V and 85 °C, typical and fast transistors (own) | 0 | 0 |  | 0 | transistors, schematic | met |
+| overdrive_hold | latch input moved by six overdriven cycles (own) | ≤ 0.05 LSB | 0.0001 | 0.0006 | 0.0009 | transistors, schematic | met |
+| overdrive_hold_hot_low | the same at 1.62 V and 85 °C, typical and fast transistors (own) | ≤ 0.05 LSB | 0.0009 |  | 0.0014 | transistors, schematic | met |
+| offset_after_storage | offset after storage, 3σ of 10 samples (own, stretch) | ≤ 0.15 LSB | 3σ: 0.191 |  |  | transistors, schematic | stretch, missed |
 | analog_power_lowpower | vdda, vref and vcm power at 1 MS/s, fast low (own) | ≤ 120 µW at tt | 112.0 |  |  | transistors, extracted DAC | met |
-| bitcycle_residue | latch input settled at T/2 - 2 ns, 16 MHz, fast low (own) | ≤ 0.25 LSB | 0.011 | 0.024 | 0.010 | transistors, extracted DAC | met |
-| bitcycle_residue_32mhz | the same at 32 MHz, fast high (own) | ≤ 0.25 LSB | 0.034 |  |  | transistors, extracted DAC | met |
-| pd_current | vdda, vref and vcm current in power-down (own) | ≤ 1 µA | 0.0039 | 0.0017 | 0.2746 | transistors, extracted DAC | met |
+| bitcycle_residue | latch input settled at T/2 - 2 ns, 16 MHz, fast low (own) | ≤ 0.25 LSB | 0.012 | 0.020 | 0.011 | transistors, extracted DAC | met |
+| bitcycle_residue_32mhz | the same at 32 MHz, fast high (own) | ≤ 0.25 LSB | 0.044 |  |  | transistors, extracted DAC | met |
+| pd_current | vdda, vref and vcm current in power-down (own) | ≤ 1 µA | 0.0040 | 0.0018 | 0.2747 | transistors, extracted DAC | met |
 | idle_power | power with start low (own) | ≤ 20 µW at tt | 16.1 |  |  | transistors, extracted DAC | met |
 | power_100ksps | power at 100 kS/s, conversions from idle (own) | ≤ 35 µW at tt | 26.9 |  |  | transistors, extracted DAC | met |
 | wake_time | pd falling to the first valid eoc (own) | ≤ 2 µs | 1.689 | 1.689 | 1.689 | transistors, extracted DAC | met |
 | first_after_idle | first conversion after idle against back to back (own) | ≤ 0.25 LSB | 0.0003 | 0.0009 | 0.0001 | transistors, extracted DAC | met |
 | modes_err | every conversion of the modes bench against ideal (own) | ≤ 2 LSB | 1.23 | 1.03 | 1.23 | transistors, extracted DAC | met |
-| bias_wake | bias wake from power-down (own) | ≤ 2 µs | 0.145 | 0.162 | 0.128 | transistors, schematic | met |
-| pd_startup_current | bias current with vdda ramped in power-down (own) | ≤ 1 µA | 0.0074 | 0.0020 | 0.2037 | transistors, schematic | met |
+| bias_wake | bias wake from power-down (own) | ≤ 2 µs | 0.145 | 0.162 | 0.127 | transistors, schematic | met |
+| pd_startup_current | bias current with vdda ramped in power-down (own) | ≤ 1 µA | 0.0039 | 0.0020 | 0.1904 | transistors, schematic | met |
 
 <!-- end of results table -->
 
@@ -115,26 +123,27 @@ Other figures the same run printed:
 |---|---|---|---|---|
 | trim code found, transistors and model | 16, 16 | 16, 16 | 15, 15 | dc and agree benches, extracted DAC |
 | DC set codes (0.1, 1.4, 0.1, 0.55, 0.95, 1.49, 0.01 V) | 69 956 69 376 649 1018 7 | 68 956 68 376 649 1017 7 | 69 956 69 376 649 1018 7 | dc bench, extracted DAC |
+| the same at 1.62 V and 85 °C, trim code | 68 956 68 376 649 1017 7, 16 | | 69 956 69 376 649 1017 7, 15 | dc bench, extracted DAC |
 | the same on the model | 68 956 68 376 649 1017 7 | 68 956 68 376 648 1017 7 | 69 956 69 376 649 1018 7 | agree bench, model |
-| SFDR, dB | 83.2 | 83.0 | 84.3 | spectrum bench, model |
-| ENOB, bits | 9.83 | 9.85 | 9.82 | spectrum bench, model |
+| SFDR, dB | 83.0 | 83.2 | 84.3 | spectrum bench, model |
+| ENOB, bits | 9.83 | 9.85 | 9.81 | spectrum bench, model |
 | one LSB at top, µV (DAC attenuation) | 1363 (0.930) | 1367 (0.933) | 1356 (0.926) | noise bench, extracted DAC |
-| comparator noise: chain at the decision, LSB rms | 0.083 | 0.067 | 0.095 | noise bench, schematic |
+| comparator noise: chain at the decision, LSB rms | 0.083 | 0.067 | 0.096 | noise bench, schematic |
 | comparator noise: stored at the end of storage, LSB rms | 0.044 | 0.034 | 0.053 | noise bench, schematic |
 | DAC kT/C, LSB rms (not in the comparator row) | 0.018 | 0.015 | 0.021 | noise bench, calculated |
 | stage-1 tail margin, mV | 137 | 104 | 157 | noise bench, schematic |
-| chain gain A1·A2, 1 MS/s current | 49.5 | 51.1 | 48.9 | noise bench, schematic |
-| chain time constant, 1 MS/s current, ns | 3.00 | 4.18 | 0.97 | cmp bench, schematic (settling tail) |
-| latch input at 29.25 ns, 16 MHz, fast low, LSB | 0.019 | 0.028 | 0.013 | cmp bench, schematic |
-| latch input at 13.6 ns, 32 MHz, fast high, LSB | 0.077 | 0.157 | 0.038 | cmp bench, schematic |
-| comparator power, fast low and high, µW | 82.1, 144.6 | 57.2, 100.9 | 120.4, 211.2 | cmp bench, schematic |
-| enable settling, fast low and high, ns | 53, 118 | 71, 126 | 89, 112 | startup bench, schematic |
-| vbn and vcmi excursion on enable, mV | 34, 313 | 28, 270 | 41, 363 | modes bench, extracted DAC |
+| chain gain A1·A2, 1 MS/s current | 49.0 | 50.6 | 50.9 | noise bench, schematic |
+| chain time constant, 1 MS/s current, ns | 1.23 | 3.79 | 1.04 | cmp bench, schematic (settling tail) |
+| latch input at 29.25 ns, 16 MHz, fast low, LSB | 0.017 | 0.024 | 0.012 | cmp bench, schematic |
+| latch input at 13.6 ns, 32 MHz, fast high, LSB | 0.074 | 0.146 | 0.037 | cmp bench, schematic |
+| comparator power, fast low and high, µW | 82.1, 144.6 | 57.1, 100.9 | 120.4, 211.1 | cmp bench, schematic |
+| enable settling, fast low and high, ns | 53, 118 | 174, 114 | 88, 112 | startup bench, schematic |
+| vbn and vcmi excursion on enable, mV | 34, 311 | 28, 184 | 41, 364 | modes bench, extracted DAC |
 | top within this of vcm at 15 µA, mV | 2.8 | 8.1 | 2.2 | sampler bench, schematic |
 | boost overdrive after 100 µs of idle against 1 µs, mV | -0.3 | -0.4 | +28.6 | sampler bench, schematic |
 | the same with the boost held through the idle, mV | -11.2 | -0.6 | -809.5 | sampler bench, schematic |
-| bit-cycle residue at the latch input, LSB | 0.011 | 0.024 | 0.010 | dc bench, extracted DAC |
-| the same at 32 MHz, fast high, LSB | 0.034 | 0.058 | 0.022 | dc2m bench (ss_cold, ff_hot: make dc2m-corners) |
+| bit-cycle residue at the latch input, LSB | 0.012 | 0.020 | 0.011 | dc bench, extracted DAC |
+| the same at 32 MHz, fast high, LSB | 0.044 | 0.052 | 0.021 | dc2m bench (ss_cold, ff_hot: make dc2m-corners) |
 | DC set at 2 MS/s, worst error, LSB | 1.33 | 1.03 | 1.33 | dc2m bench (ss_cold, ff_hot: make dc2m-corners) |
 | late latch decisions of 75 firings | 0 | 0 | 0 | dc bench, extracted DAC |
 | top while converting, V | 0.037 to 1.593 | 0.039 to 1.605 | 0.035 to 1.612 | dc bench, extracted DAC |
@@ -165,8 +174,8 @@ within 0.003, 0.009 and 0.006 LSB of the transistors' on the dc set. The
 model and the transistors find the same trim code at every corner.
 
 Over the 30 mismatch samples of the linearity bench (tt, model) the worst
-|DNL| is 0.391 LSB both with the trim held at its reset code 16 and after
-calibration (mean of the worst 0.264 and 0.274 LSB), and the search found
+|DNL| is 0.406 LSB both with the trim held at its reset code 16 and after
+calibration (mean of the worst 0.271 and 0.278 LSB), and the search found
 codes 15 and 16. The datasheet gives the comparison in full. The 10-sample
 carry run's worst is 0.375 LSB (0.327 with the full-current comparator),
 and sine_tt's worst residual 0.541 LSB (0.432). The drawn DAC measures
@@ -200,20 +209,23 @@ comparator is disabled. The reset test in Icarus samples each of the 17
 output ports at every clock edge (28,237 samples), with pd and fast moved
 both ways and a reset held with pd high, and found none unknown.
 
-Short block benches at the crossings of the specification's ranges, the
-extracted DAC at those crossings and a 50-sample carry run are outside CI
-(`make crossings`, `make carry-mc`). Their results in doc/crossings.rst are
-from the circuit before the trim bank was shielded, the calibration slot
-lengthened and the comparator given its power modes, and were not run again
-on this one. The 2 MS/s dc set at ss_cold and ff_hot is outside CI too
+Short block benches at the
+crossings of the specification's ranges, the extracted DAC at those
+crossings and a 50-sample carry run are outside CI (`make crossings`,
+`make carry-mc`). The crossings were run again on this circuit on
+2026-12-26, and the 50-sample carry run is from the circuit before the trim
+bank was shielded, the calibration slot lengthened and the comparator given
+its power modes (doc/crossings.rst, which also gives the DC set at 1.62 V
+and 85 °C with slow transistors). The 2 MS/s dc set at ss_cold and ff_hot is outside CI too
 (`make dc2m-corners`, run once on this circuit, 2 runs of about 12
 minutes); its figures are in the tables above.
 
 ### CPU time
 
 The whole CI run, from a clean clone with an empty HOME (`bash .ci/run`,
-both sign-off configurations side by side), took 75.5 minutes on 8 cores
-and gave the results above. That is past the 30 minutes that CI aims at.
+both sign-off configurations side by side), took 29.7 minutes (1784 s) on
+8 cores and gave the results above, just inside the 30 minutes that CI
+aims at.
 The table gives the minutes of each bench's runs in that sign-off, from
 each run's command file to the end of its log. The simulations are
 single-threaded and the 8 cores were busy throughout, so these are close
@@ -223,41 +235,40 @@ to CPU minutes (the flow uses two threads).
 
 | configuration | bench or check | runs' minutes |
 |---|---|---|
-| albedo | carry | 194.9 |
-| albedo | linearity | 87.3 |
-| albedo | agree | 56.3 |
-| albedo | dc | 53.7 |
-| albedo | modes | 33.3 |
-| albedo | sine | 26.0 |
-| albedo | trimcodes | 21.8 |
-| albedo | cmp | 14.8 |
-| albedo | offset | 12.5 |
-| albedo | dc2m | 12.3 |
-| albedo | faults | 10.6 |
-| albedo | flow | 10.0 |
-| albedo | spectrum | 8.0 |
-| albedo | sampler | 5.9 |
-| albedo | startup | 2.0 |
-| albedo | noise | 0.1 |
+| albedo | carry | 59.4 |
+| albedo | linearity | 35.8 |
+| albedo | dc | 22.8 |
+| albedo | agree | 17.6 |
+| albedo | cmp | 16.7 |
+| albedo | trimcodes | 8.6 |
+| albedo | modes | 8.5 |
+| albedo | sine | 7.6 |
+| albedo | faults | 4.9 |
+| albedo | flow | 4.5 |
+| albedo | dc2m | 3.9 |
+| albedo | spectrum | 3.7 |
+| albedo | offset | 3.5 |
+| albedo | sampler | 3.2 |
+| albedo | startup | 0.7 |
+| albedo | noise | 0.0 |
 | albedo | cells | 0.0 |
 | albedo | logic | 0.0 |
-| albedo | all | 549.5 |
-| albedo_cdac | cdac | 32.9 |
-| albedo_cdac | drc | 0.2 |
+| albedo | all | 201.5 |
+| albedo_cdac | cdac | 12.3 |
+| albedo_cdac | drc | 0.1 |
 | albedo_cdac | faults | 0.0 |
 | albedo_cdac | cells | 0.0 |
-| albedo_cdac | all | 33.1 |
+| albedo_cdac | all | 12.5 |
 
 <!-- end of cpu table -->
 
-A whole-circuit run now takes 14 to 18 minutes in CI, where the records of
-earlier runs give about 5. On this machine, loaded as in CI, one dc run at
-tt of the circuit before the power modes took 11.1 CPU-minutes and one of
-this circuit 14.1, and the first 3.5 µs of the dc deck took 151 s with the
-earlier comparator in place of the new one against 186 s, with the same
-number of time points. The new comparator's devices therefore cost about a
-quarter more, and the rest of the difference is the machine. The carry
-bench's 13 runs are the largest share. Later work must fit this table.
+A whole-circuit run took 4 to 5 minutes in this CI run, against 14 to 18
+minutes in the CI run of 2026-12-25 (75.5 minutes in all). On the same day
+as this run and on the same machine, the circuit before the hvt storage
+switches ran the dc deck at 1.62 V and 85 °C in 250 s, so the difference
+is the machine's speed, not the circuit. The carry bench's 13 runs are
+still the largest share, and on a machine as slow as that of the earlier
+run CI would again take more than 30 minutes.
 
 ## Ports
 
@@ -342,12 +353,12 @@ fall. While rst_n is low the bias is held off as in power-down.
 
 | mode | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| power-down (pd high), µA | 0.0039 | 0.0017 | 0.2746 | modes bench |
+| power-down (pd high), µA | 0.0040 | 0.0018 | 0.2747 | modes bench |
 | idle (start low), µW | 16.1 | 10.7 | 24.8 | modes bench |
 | 100 kS/s from idle, fast low, µW | 26.9 | 19.6 | 38.7 | modes bench |
-| energy of a conversion from idle, pJ | 108.2 | 89.2 | 139.0 | modes bench |
-| 1 MS/s, fast low, µW | 112.0 | 89.9 | 147.8 | dc bench |
-| 2 MS/s, fast high, 32 MHz, µW | 206.8 | 167.1 | 269.0 | dc2m bench (ss_cold and ff_hot: make dc2m-corners) |
+| energy of a conversion from idle, pJ | 108.2 | 89.1 | 139.0 | modes bench |
+| 1 MS/s, fast low, µW | 112.0 | 89.9 | 147.7 | dc bench |
+| 2 MS/s, fast high, 32 MHz, µW | 206.8 | 167.1 | 268.9 | dc2m bench (ss_cold and ff_hot: make dc2m-corners) |
 | wake, pd falling to the first eoc, µs | 1.689 | 1.689 | 1.689 | modes bench |
 | P / (2^ENOB fs) at 1 MS/s, fJ | 123 |  |  | dc bench power, ENOB 9.83 of the spectrum bench at 1 MS/s (model) |
 | P / (2^ENOB fs) at 2 MS/s, fJ | 114 |  |  | dc2m bench power, ENOB 9.83 of the spectrum bench at 1 MS/s (model) |
@@ -431,6 +442,23 @@ swung between 0.84 and 1.44 V and was within 1 mV 392 ns after the
 bias came on, inside the eight-clock wait. The park after the wait took
 top to 1.42 V for a moment, and the first eoc came 1.689 µs after pd fell,
 with the code 649 for 0.95 V.
+
+### Comparator storage nodes at 1.62 V and 85 °C
+
+These were read from the comparator bench's residue sequence at ff, 1.62 V
+and 85 °C (a copy of its deck with the stage and latch nodes written out,
+schematic), with the earlier lvt PMOS storage switches and with the hvt
+ones. In the second conversion top holds zero for two bit cycles, then
+505, 249, 121, 57, 25 and 9 LSB, then zero. vcmi sits at 1.08 V. Overdriven,
+stage 1's high output settles at 1.52 V and the high latch input (latp) at
+1.46 V, and at each latch reset, which comes with the DAC update, the
+latch inputs are kicked up by about 0.4 V for a few nanoseconds, latp to
+1.85 V. With the lvt switches latp lost charge at every kick and sagged
+from 1.46 to 1.36 V over five cycles, and once top was back at zero the
+latch input sat at -182 mV (latp 0.95 V, latn 1.13 V) and stage 1's
+outputs at -12 mV until storage closed again. With the hvt switches latp
+stays at 1.46 V between the kicks, and the latch input returns to within
+0.1 mV of its value before the overdriven cycles.
 
 ## Tools
 
