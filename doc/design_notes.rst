@@ -721,3 +721,11 @@ extracted DAC). The same leak had slowed the recovery from the comparator
 bench's 100 LSB step at the sign-off corners too, so its settling-tail time
 constant at tt fell from 3.00 to 1.23 ns. The latch reset's 0.4 V kick on
 the latch inputs is still there and is common mode.
+
+The hvt device has less overdrive where vcmi dips on an enable at ss_cold,
+so the stored offset now settles 174 ns after the enable with the 1 MS/s
+current, against 71 ns before (startup bench, ss_cold). A wider device
+gained little (152 ns at 8/0.15 µm). It stays inside the three-clock
+stretch of 187.5 ns, storage ends 437.5 ns after the enable, and the first
+conversion after an idle matches a back-to-back one within 0.0009 LSB at
+ss_cold (modes bench).
